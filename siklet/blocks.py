@@ -1,0 +1,118 @@
+"""Blocks: a recipe's arrays composed into one cell, with its netlist and its pins.
+
+Floor plan:
+- the arrays in one row, left to right, SPACE apart;
+- below them a channel of Metal3 tracks, one per net that lands on a bottom edge; above them
+  one per net that lands on a top edge; each Metal2 stub runs on to its own track and drops a Via2;
+- each track is its net's pin (Metal3); a lone array's 'pin' ports take the pin directly.
+Outputs: build/spice/CELL.spice, build/cdl/CELL.cdl and build/gds/CELL.gds, written only when
+the whole cell built.
+"""
+import os
+import tempfile
+
+import klayout.db as db
+
+from . import arrays, kit, netlist, spec, units
+from .route import rect, pin, via_stack
+
+SPACE = 2.2           # between arrays: NW.b1 (1.8) and NBL.d (2.2) for wells of different nets
+TRACK_W = 0.40        # Metal3 track, wide enough for a Via2 pad
+TRACK_PITCH = 0.80
+CHANNEL_GAP = 0.60    # array edge to the first track
+
+
+def compose(recipe):
+    """Build the recipe's cell in a new layout; returns (layout, top cell, netlist views, notes)."""
+    ly = units.new_layout()
+    top = ly.create_cell(recipe.cell)
+    built = []
+    x = 0.0
+    for a in recipe.arrays:
+        comp = arrays.compiler(a.unit)
+        if comp is None:
+            raise spec.SpecError(recipe.path, f"{a.name}.unit", f"no array compiler for {a.unit} is built yet",
+                                 "sg13_lv_nmos, sg13_lv_pmos, cap_cmim")
+        b = comp.compile(ly, a, recipe)
+        bb = b.cell.bbox()
+        dx = x - bb.left * kit.DBU
+        top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans(db.Point(int(round(dx / kit.DBU)), 0))))
+        built.append((a, b, dx, bb.bottom * kit.DBU, bb.top * kit.DBU))
+        x += bb.width() * kit.DBU + SPACE
+    if not built:
+        raise spec.SpecError(recipe.path, "arrays", "no array was built")
+    bbox = top.bbox()
+    y_bot, y_top = bbox.bottom * kit.DBU, bbox.top * kit.DBU
+    x_left, x_right = bbox.left * kit.DBU, bbox.right * kit.DBU
+
+    lone = len(built) == 1 and all(p.edge == "pin" for p in built[0][1].ports)
+    pinned = set()
+    if lone:
+        _, b, dx, _, _ = built[0]
+        for p in b.ports:
+            x1, y1, x2, y2 = p.box
+            if p.net in pinned:
+                continue
+            pin(top, p.net, p.metal, x1 + dx, y1, x2 + dx, y2)
+            pinned.add(p.net)
+    else:
+        for edge in ("bottom", "top"):
+            nets = []
+            for a, b, dx, _, _ in built:
+                for p in b.ports:
+                    if p.edge == edge and p.net not in nets:
+                        nets.append(p.net)
+            order = [n for n in recipe.pins if n in nets]
+            for k, net in enumerate(order):
+                off = CHANNEL_GAP + k * TRACK_PITCH + TRACK_W / 2
+                yc = y_bot - off if edge == "bottom" else y_top + off
+                stubs = [(p, dx, ab if edge == "bottom" else at)
+                         for a, b, dx, ab, at in built for p in b.ports if p.edge == edge and p.net == net]
+                for p, dx, y0 in stubs:
+                    xc = p.x + dx
+                    rect(top, "Metal2", xc - p.w / 2, min(y0, yc), xc + p.w / 2, max(y0, yc))
+                    via_stack(top, xc, yc, "Metal2", "Metal3")
+                pin(top, net, "Metal3", x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
+                pinned.add(net)
+    missing = [n for n in recipe.pins if n not in pinned]
+    if missing:
+        raise spec.SpecError(recipe.path, "pins", f"no array lands on {', '.join(missing)}",
+                             "pins that some array's nets name")
+    devices = [line for _, b, _, _, _ in built for line in b.devices]
+    views = {"spice": netlist.subckt(recipe.cell, recipe.pins, devices, recipe.path),
+             "cdl": netlist.cdl(recipe.cell, recipe.pins, devices, recipe.path)}
+    notes = {a.name: b.notes for a, b, _, _, _ in built}
+    return ly, top, views, notes
+
+
+def build(path, out):
+    """Validate and build one recipe into out/spice, out/cdl and out/gds; nothing is written on an error."""
+    recipe = spec.load(path)
+    ly, top, views, notes = compose(recipe)
+    targets = {"spice": os.path.join(out, "spice", recipe.cell + ".spice"),
+               "cdl": os.path.join(out, "cdl", recipe.cell + ".cdl"),
+               "gds": os.path.join(out, "gds", recipe.cell + ".gds")}
+    tmps = {}
+    try:
+        # every view to a temporary name first, then all moved into place together
+        for kind, dest in targets.items():
+            os.makedirs(os.path.dirname(dest), exist_ok=True)
+            fd, tmp = tempfile.mkstemp(dir=os.path.dirname(dest), suffix=".tmp")
+            os.close(fd)
+            tmps[kind] = tmp
+            if kind == "gds":
+                opt = db.SaveLayoutOptions()
+                opt.format = "GDS2"
+                opt.write_context_info = False
+                ly.write(tmp, opt)
+            else:
+                with open(tmp, "w") as f:
+                    f.write(views[kind])
+    except Exception:
+        for tmp in tmps.values():
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+        raise
+    for kind, dest in targets.items():
+        os.replace(tmps[kind], dest)
+    return recipe, targets["spice"], targets["gds"], notes

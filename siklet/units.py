@@ -1,0 +1,107 @@
+"""Unit devices: the kit's SG13_dev PCells placed through KLayout, with Siklet's own terminals.
+
+Parts:
+- mos(): one sg13_lv_nmos or sg13_lv_pmos finger from the PCell, a gate contact above the channel,
+  and Via1 pads on source and drain, so the tiler routes S, D on Metal2 and G on Metal1;
+- cmim(): one cap_cmim from the PCell (MIM, Metal5 bottom plate, TopVia1 and TopMetal1 top plate).
+Outputs: a static cell and a dict of terminal points in um, in the unit's own frame.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+from . import kit
+from .route import rect, via_stack
+
+_LIB = None
+
+
+def library():
+    """The kit's SG13_dev PCell library, loaded once from $PDK_ROOT."""
+    global _LIB
+    if _LIB is None:
+        tech = kit.klayout_tech()
+        for sub in ("python", os.path.join("python", "pycell4klayout-api", "source", "python")):
+            p = os.path.join(tech, sub)
+            if not os.path.isdir(p):
+                raise RuntimeError(f"{p} does not exist: the kit's KLayout PCells are missing")
+            if p not in sys.path:
+                sys.path.append(p)
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        _LIB = db.Library.library_by_name("SG13_dev")
+        if _LIB is None:
+            raise RuntimeError("the kit's PCell library SG13_dev did not register")
+    return _LIB
+
+
+def new_layout():
+    ly = db.Layout()
+    ly.dbu = kit.DBU
+    ly.technology_name = "sg13g2"
+    return ly
+
+
+def um(x):
+    return f"{kit.snap(x):.3f}u"
+
+
+def pcell(ly, name, params):
+    """One PCell variant as a static cell of ly."""
+    library()
+    c = ly.create_cell(name, "SG13_dev", params)
+    if c is None:
+        raise RuntimeError(f"SG13_dev has no PCell named {name}")
+    ci = ly.convert_cell_to_static(c.cell_index())
+    return ly.cell(ci)
+
+
+# Gate contact geometry above a 1-finger PCell device (um, unit frame).
+# The PCell puts Activ at y 0..w' (w' >= 0.3), the gate at x 0.37..0.37+l.
+SD_PAD = 0.29          # Metal1 and Metal2 square under Via1 on S and D
+GATE_PAD_GAP = 0.18    # M1.b between the S/D pads and the gate pad
+
+
+def mos(ly, device, w, l, name):
+    """One finger of sg13_lv_nmos or sg13_lv_pmos with gate contact and Via1 on S and D."""
+    pc = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[device]
+    dev = pcell(ly, pc, {"w": um(w), "l": um(l), "ng": 1})
+    cell = ly.create_cell(name)
+    cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    act = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["Activ"]))).bbox()
+    poly = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["GatPoly"]))).bbox()
+    a_top = act.top * kit.DBU
+    gx1, gx2 = poly.left * kit.DBU, poly.right * kit.DBU
+    gxc = (gx1 + gx2) / 2
+    # S and D: the PCell's contacts sit 0.07 from the Activ ends
+    m1 = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["Metal1"]))).merged()
+    boxes = sorted((p.bbox() for p in m1.each()), key=lambda b: b.left)
+    sx = (boxes[0].left + boxes[0].right) / 2 * kit.DBU
+    dx = (boxes[-1].left + boxes[-1].right) / 2 * kit.DBU
+    yc = a_top / 2
+    pad_h = max(SD_PAD, a_top + 0.02)
+    for x in (sx, dx):
+        via_stack(cell, x, yc, "Metal1", "Metal2", w=SD_PAD, h=pad_h, extend="down")
+    # gate: poly neck up, poly pad with one contact, Metal1 pad
+    sd_top = yc + pad_h / 2
+    m1_y1 = kit.snap(sd_top + GATE_PAD_GAP)
+    c_y1 = kit.snap(m1_y1 + 0.09)
+    c = kit.RULES["Cnt.a"]
+    pad = c + 2 * kit.RULES["Cnt.d"]
+    rect(cell, "GatPoly", gx1, poly.top * kit.DBU - 0.01, gx2, c_y1 - 0.07 + 0.01)
+    rect(cell, "GatPoly", gxc - pad / 2, c_y1 - 0.07, gxc + pad / 2, c_y1 + c + 0.07)
+    rect(cell, "Cont", gxc - c / 2, c_y1, gxc + c / 2, c_y1 + c)
+    m1_y2 = c_y1 + c + 0.15         # room for Via1 above the contact, clear of the S/D Metal2
+    rect(cell, "Metal1", gxc - 0.15, m1_y1, gxc + 0.15, m1_y2)
+    terms = {"S": (sx, yc), "D": (dx, yc), "G": (gxc, m1_y2 - 0.17),
+             "gate_top": m1_y2, "sd_bottom": yc - pad_h / 2,
+             "x1": min(0.0, sx - SD_PAD / 2), "x2": max(act.right * kit.DBU, dx + SD_PAD / 2)}
+    return cell, terms
+
+
+def cmim(ly, w, l, name):
+    """One cap_cmim from the PCell: top plate on TopMetal1, bottom plate on Metal5."""
+    cap = pcell(ly, "cmim", {"w": um(w), "l": um(l)})
+    cell = ly.create_cell(name)
+    cell.insert(db.CellInstArray(cap.cell_index(), db.Trans()))
+    return cell
