@@ -1,0 +1,1 @@
+"""Sizing: the kit's and the thesis' relations, as code."""

@@ -1,0 +1,399 @@
+"""cap_cmim array of hold_cap (C_H, 1 pF, top plate on H): sizing, tiler, dummies check, C_H by hand.
+
+Invariants:
+- the unit side comes from the kit's model relation, and the drawn C_H is within 2% of 1 pF;
+- one SPICE line per unit (the kit's cap_cmim ignores m=), dummies with both plates on VSS;
+- the pitch keeps MIM.b, MIM.e and TM1.b, and the kit's KLayout DRC (no density) and LVS decks pass;
+- the dummies check passes hold_cap and fails one side short by one ring, either side, and bad input;
+- DR10: C_H from the Magic-extracted netlist (signoff extract) is within 10% of
+  area x 1.5 fF/um^2 + perimeter x 40 aF/um over the 16 active units; a doubled C_H fails.
+"""
+import glob
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from siklet import blocks, kit, spec, units
+from siklet.arrays import capacitor as tiler
+from siklet.checks import capvalue, dummies
+from siklet.sizing import capacitor as sizing
+
+ROOT = Path(__file__).resolve().parents[2]
+RECIPE = ROOT / "cells" / "hold_cap.yaml"
+CONFIG = "signoff/shielded_sh.toml"
+C_H_F = 1e-12
+
+
+@pytest.fixture(scope="module")
+def recipe():
+    return spec.load(RECIPE)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """hold_cap built the way make builds it, into a folder of the test's own."""
+    out = tmp_path_factory.mktemp("hold_cap")
+    r, sp, gds, notes = blocks.build(str(RECIPE), str(out))
+    return {"recipe": r, "spice": sp, "gds": gds, "notes": notes["CH"], "out": out}
+
+
+def _without_units(gds, out, pick):
+    """A copy of a built layout with the unit instances that pick(boxes) chooses deleted."""
+    ly = db.Layout()
+    ly.read(gds)
+    arr = ly.cell("hold_cap_CH")
+    insts = [i for i in arr.each_inst() if i.cell.name.endswith("_unit")]
+    boxes = [i.bbox() for i in insts]
+    doomed = pick(boxes)
+    assert doomed, "the test picked no unit to delete"
+    others = [i.cell_inst.dup() for i in arr.each_inst() if not i.cell.name.endswith("_unit")]
+    kept = [i.cell_inst.dup() for i, b in zip(insts, boxes) if b not in doomed]
+    arr.clear_insts()
+    for ci in others + kept:
+        arr.insert(ci)
+    ly.write(str(out))
+    return str(out)
+
+
+def _column(side):
+    def pick(boxes):
+        x = (min if side == "left" else max)(b.left for b in boxes)
+        return [b for b in boxes if b.left == x]
+    return pick
+
+
+def _row(side):
+    def pick(boxes):
+        y = (min if side == "bottom" else max)(b.bottom for b in boxes)
+        return [b for b in boxes if b.bottom == y]
+    return pick
+
+
+# --- sizing --------------------------------------------------------------------------------
+
+def test_unit_value_is_the_kit_relation():
+    # 6.4 x 6.4 um: 40.96 um^2 x 1.5 fF + 25.6 um x 40 aF = 62.464 fF
+    assert sizing.cmim_value(6.4, 6.4) == pytest.approx(62.464e-15, rel=1e-12)
+
+
+def test_unit_value_agrees_with_the_kit_model_in_ngspice(tmp_path):
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH: the model can't be asked, so this fails"
+    models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
+    deck = tmp_path / "cmim_unit.sp"
+    deck.write_text("cap_cmim unit value, 6.4 x 6.4 um, typical\n"
+                    f".lib {models}/cornerCAP.lib cap_typ\n"
+                    f".include {models}/capacitors_mod.lib\n"
+                    "X1 H 0 cap_cmim w=6.4u l=6.4u\nV1 H 0 dc 0 ac 1\n"
+                    ".control\nac lin 1 1meg 1meg\nlet c_unit_f = -imag(i(v1))/(2*pi*1e6)\n"
+                    "echo c_unit_f = $&c_unit_f\n.endc\n.end\n")
+    p = subprocess.run([exe, "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    m = re.search(r"^c_unit_f = (\S+)", p.stdout, re.M)
+    assert m, f"ngspice printed no c_unit_f: {p.stdout[-1500:]}{p.stderr[-1500:]}"
+    assert float(m.group(1)) == pytest.approx(sizing.cmim_value(6.4, 6.4), rel=1e-4)
+
+
+def test_unit_side_solves_1pF_over_16_on_the_grid():
+    side_um = sizing.unit_side(C_H_F, 16)
+    assert side_um == 6.4
+    assert abs(kit.snap(side_um) - side_um) < 1e-12
+
+
+@pytest.mark.parametrize("value, n", [(0.0, 16), (-1e-12, 16), (1e-12, 0), (1e-16, 1), (1e-9, 1)])
+def test_unit_side_refuses_what_the_kit_cant_draw(value, n):
+    with pytest.raises(ValueError):
+        sizing.unit_side(value, n)
+
+
+def test_drawn_value_of_hold_cap_within_2_percent(recipe):
+    c_f = sizing.drawn_value(recipe.arrays[0])
+    assert abs(c_f / C_H_F - 1) <= 0.02, f"drawn C_H {c_f * 1e15:.2f} fF"
+
+
+# --- tiler ---------------------------------------------------------------------------------
+
+def test_one_spice_line_per_unit(built):
+    text = Path(built["spice"]).read_text()
+    lines = [l for l in text.splitlines() if l.startswith("X")]
+    active = [l for l in lines if l.split()[1:3] == ["H", "VSS"]]
+    dummy = [l for l in lines if l.split()[1:3] == ["VSS", "VSS"]]
+    assert len(active) == 16 and len(dummy) == 20 and len(lines) == 36
+    assert all(" cap_cmim w=6.400u l=6.400u" in l and " m=" not in l for l in lines)
+    assert ".subckt hold_cap H VSS" in text
+
+
+def test_notes_and_pitch_keep_the_rules(built):
+    n = built["notes"]
+    assert (n["rows"], n["columns"], n["dummies"]) == (4, 4, 1)
+    assert n["unit_w_um"] == n["unit_l_um"] == 6.4
+    for p in (n["pitch_x_um"], n["pitch_y_um"]):
+        assert p - n["unit_w_um"] >= kit.RULES["MIM.b"] - 1e-9
+        assert p - (n["unit_w_um"] - 0.1) >= kit.RULES["TM1.b"] - 1e-9   # the PCell's plate is 0.05 inside
+    assert abs(n["c_drawn_f"]["A"] / C_H_F - 1) <= 0.02
+
+
+def test_uneven_groups_are_refused(recipe, tmp_path):
+    a = spec.parse_array(recipe.path, "arrays[0]",
+                         {"name": "CH", "unit": "cap_cmim", "value": "1p", "fingers": 1, "rows": 2, "columns": 2,
+                          "pattern": "AB/BA", "dummies": 1, "ring": "none",
+                          "nets": {"A": {"top": "H", "bottom": "VSS"}, "B": {"top": "VSS", "bottom": "VSS"},
+                                   "dummy": {"top": "VSS", "bottom": "VSS"}}}, ["H", "VSS"])
+    with pytest.raises(ValueError, match="not edge-adjacent"):
+        tiler.compile(units.new_layout(), a, recipe)
+
+
+# --- dummies check -------------------------------------------------------------------------
+
+def test_hold_cap_dummies_pass(built):
+    r = dummies.check(built["gds"], "H", "VSS", "hold_cap")
+    assert r.ok, r.message
+    assert (r.active, r.dummies, r.left, r.right, r.bottom, r.top) == (16, 20, 1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_one_side_short_by_one_dummy_fails(built, tmp_path, side):
+    pick = _column(side) if side in ("left", "right") else _row(side)
+    gds = _without_units(built["gds"], tmp_path / f"short_{side}.gds", pick)
+    r = dummies.check(gds, "H", "VSS", "hold_cap")
+    assert not r.ok
+    assert getattr(r, side) == 0 and f"short on the {side}" in r.message, r.message
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_two_rings_one_side_short_by_one_fails(recipe, tmp_path, side):
+    # just past the limit: 2 rings everywhere but 1 on one side
+    a = spec.load(RECIPE).arrays[0]
+    a.dummies = 2
+    ly = units.new_layout()
+    top = ly.create_cell("hold_cap")
+    b = tiler.compile(ly, a, recipe)
+    top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans()))
+    from siklet.route import pin
+    for p in b.ports:
+        pin(top, p.net, p.metal, *p.box)
+    full = tmp_path / "two_rings.gds"
+    ly.write(str(full))
+    ok = dummies.check(str(full), "H", "VSS", "hold_cap")
+    assert ok.ok and ok.left == ok.right == ok.bottom == ok.top == 2, ok.message
+    gds = _without_units(str(full), tmp_path / f"two_short_{side}.gds", _column(side))
+    r = dummies.check(gds, "H", "VSS", "hold_cap")
+    assert not r.ok and getattr(r, side) == 1, r.message
+
+
+def test_active_block_with_a_hole_fails(built, tmp_path):
+    def pick(boxes):
+        xs = sorted({b.left for b in boxes})
+        ys = sorted({b.bottom for b in boxes})
+        return [b for b in boxes if b.left == xs[2] and b.bottom == ys[2]]
+    gds = _without_units(built["gds"], tmp_path / "hole.gds", pick)
+    r = dummies.check(gds, "H", "VSS", "hold_cap")
+    assert not r.ok and "not full" in r.message, r.message
+
+
+def test_floating_dummy_top_plates_fail(built, tmp_path):
+    # the dummies' TopVia1 ties removed: their top plates float, on neither H nor VSS
+    ly = db.Layout()
+    ly.read(built["gds"])
+    ly.clear_layer(ly.layer(*kit.LAYERS["TopVia1"]))
+    gds = tmp_path / "floating.gds"
+    ly.write(str(gds))
+    r = dummies.check(str(gds), "H", "VSS", "hold_cap")
+    assert not r.ok and "unlabelled net" in r.message, r.message
+
+
+def test_no_dummies_array_builds_and_fails_the_check(recipe, tmp_path):
+    a = spec.load(RECIPE).arrays[0]
+    a.dummies = 0
+    del a.nets["dummy"]
+    ly = units.new_layout()
+    top = ly.create_cell("hold_cap")
+    b = tiler.compile(ly, a, recipe)
+    assert len(b.devices) == 16 and all(p.box[3] > p.box[1] for p in b.ports)
+    top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans()))
+    from siklet.route import pin
+    for p in b.ports:
+        pin(top, p.net, p.metal, *p.box)
+    gds = tmp_path / "bare.gds"
+    ly.write(str(gds))
+    r = dummies.check(str(gds), "H", "VSS", "hold_cap")
+    assert not r.ok and "no dummy ring" in r.message, r.message
+
+
+def test_dummies_check_fails_on_bad_input(built, tmp_path):
+    # missing file
+    assert not dummies.check(str(tmp_path / "nothing.gds")).ok
+    # garbled file
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    r = dummies.check(str(junk))
+    assert not r.ok and r.message, r.message
+    # empty layout
+    ly = units.new_layout()
+    ly.create_cell("hold_cap")
+    empty = tmp_path / "empty.gds"
+    ly.write(str(empty))
+    assert not dummies.check(str(empty), topcell="hold_cap").ok
+    # no MIM: the same layout with its MIM layer cleared
+    ly = db.Layout()
+    ly.read(built["gds"])
+    ly.clear_layer(ly.layer(*kit.LAYERS["MIM"]))
+    nomim = tmp_path / "nomim.gds"
+    ly.write(str(nomim))
+    r = dummies.check(str(nomim), topcell="hold_cap")
+    assert not r.ok and "no MIM" in r.message, r.message
+    # no label: the H text removed
+    ly = db.Layout()
+    ly.read(built["gds"])
+    ly.clear_layer(ly.layer(*kit.LAYERS["TopMetal1.text"]))
+    nolabel = tmp_path / "nolabel.gds"
+    ly.write(str(nolabel))
+    r = dummies.check(str(nolabel), topcell="hold_cap")
+    assert not r.ok and "no label H" in r.message, r.message
+    # a top cell that is not there
+    assert not dummies.check(built["gds"], topcell="nokit_cell").ok
+
+
+# --- the kit's KLayout decks ---------------------------------------------------------------
+
+def _kit_script(*parts):
+    path = os.path.join(kit.klayout_tech(), "tech", *parts)
+    assert os.path.isfile(path), f"{path} is missing: the kit's deck can't run, so this fails"
+    return path
+
+
+def test_kit_drc_clean_without_density(built, tmp_path):
+    run = tmp_path / "drc"
+    p = subprocess.run(["python3", _kit_script("drc", "run_drc.py"), f"--path={built['gds']}",
+                        f"--run_dir={run}", "--topcell=hold_cap", "--no_density"],
+                       capture_output=True, text=True, timeout=600)
+    dbs = glob.glob(str(run / "*.lyrdb"))
+    assert dbs, f"the kit's DRC wrote no report: {p.stdout[-2000:]}{p.stderr[-2000:]}"
+    import klayout.rdb as rdb
+    fired = {}
+    for path in dbs:
+        rep = rdb.ReportDatabase("")
+        rep.load(path)
+        for it in rep.each_item():
+            name = rep.category_by_id(it.category_id()).name()
+            fired[name] = fired.get(name, 0) + 1
+    # LU.a/LU.b fire on any small cell without its taps, and signoff does not judge them here
+    fired = {k: v for k, v in fired.items() if k not in ("LU.a", "LU.b")}
+    assert not fired, f"kit DRC rules fired: {fired}"
+
+
+def _cdl(spice_path, out):
+    """The kit's LVS netlist form: a cap_cmim is a C element (the kit's xschem lvs_format)."""
+    text = Path(spice_path).read_text()
+    text = re.sub(r"^X(\S+ \S+ \S+ cap_cmim )", r"C\1", text, flags=re.M)
+    out.write_text(text)
+    return str(out)
+
+
+def _kit_lvs(gds, netlist, run):
+    p = subprocess.run(["python3", _kit_script("lvs", "run_lvs.py"), f"--layout={gds}", f"--netlist={netlist}",
+                        "--run_mode=deep", f"--run_dir={run}", "--topcell=hold_cap"],
+                       capture_output=True, text=True, timeout=600)
+    log = p.stdout + p.stderr
+    assert "Outcome" in log, f"the kit's LVS did not report an outcome: {log[-2000:]}"
+    return "netlists match" in log and "PASS" in log, log
+
+
+def test_kit_lvs_matches(built, tmp_path):
+    ok, log = _kit_lvs(built["gds"], _cdl(built["spice"], tmp_path / "hold_cap.cdl"), tmp_path / "lvs")
+    assert ok, log[-2000:]
+
+
+def test_kit_lvs_fails_on_a_unit_moved_off_H(built, tmp_path):
+    # LVS must not pass an empty or wrong schematic: one active unit put on VSS must mismatch
+    text = Path(_cdl(built["spice"], tmp_path / "a.cdl")).read_text()
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(re.sub(r"^(CCH_r\S+) H VSS", r"\1 VSS VSS", text, count=1, flags=re.M))
+    ok, log = _kit_lvs(built["gds"], str(bad), tmp_path / "lvs_bad")
+    assert not ok, "the kit's LVS matched a schematic with 15 units on H"
+
+
+# --- DR10: C_H extracted by Magic against the hand value ------------------------------------
+
+def test_extracted_c_h_against_hand(recipe):
+    exe = shutil.which("signoff")
+    assert exe, "signoff is not on PATH: the extraction can't run, so this fails"
+    assert (ROOT / CONFIG).is_file(), f"{CONFIG} is missing: the extraction can't run, so this fails"
+    # the paths signoff reads are the config's: build/gds and build/spice, as make writes them
+    blocks.build(str(RECIPE), str(ROOT / "build"))
+    out = ROOT / "build" / "extracted" / "hold_cap.spice"
+    if out.exists():
+        out.unlink()
+    p = subprocess.run([exe, "extract", CONFIG, "hold_cap"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert p.returncode == 0 and out.is_file(), f"signoff extract failed: {p.stdout[-2000:]}{p.stderr[-2000:]}"
+    a = recipe.arrays[0]
+    w, l = sizing.unit_size(a)
+    # by hand: 16 x (40.96 um^2 x 1.5 fF/um^2 + 25.6 um x 40 aF/um) = 999.424 fF
+    assert capvalue.hand_value(16, 6.4, 6.4) == pytest.approx(999.424e-15, rel=1e-9)
+    r = capvalue.check(str(out), sizing.group_units(a), w, l, "H", "VSS")
+    assert r.ok, r.message
+    ex = capvalue.parse_extracted(str(out))
+    assert len(ex.units) == 16 and ex.reversed_units == 0, r.message
+
+
+# --- the comparison function's own cases ----------------------------------------------------
+
+HAND_F = 16 * 62.464e-15
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.0, True), (1.0999, True), (1.1001, False), (0.9001, True),
+                                       (0.8999, False), (2.0, False), (0.5, False)])
+def test_compare_limits(ratio, ok):
+    assert capvalue.compare(HAND_F * ratio, HAND_F).ok is ok
+
+
+def test_compare_refuses_a_hand_value_of_zero():
+    assert not capvalue.compare(1e-12, 0.0).ok
+
+
+def _netlist(tmp_path, body, name="x.spice"):
+    p = tmp_path / name
+    p.write_text("* test netlist\n.subckt hold_cap H VSS\n" + body + ".ends hold_cap\n")
+    return str(p)
+
+
+UNIT = "X{k} H VSS cap_cmim l=6.4u w=6.4u\n"
+
+
+def test_check_passes_16_units_and_a_parasitic(tmp_path):
+    body = "".join(UNIT.format(k=k) for k in range(16)) + "Cw0 H VSS 2.78e-14\nCw1 H sub 1.4e-16\n"
+    r = capvalue.check(_netlist(tmp_path, body), 16, 6.4, 6.4)
+    assert r.ok and r.ratio == pytest.approx((HAND_F + 27.8e-15) / HAND_F), r.message
+
+
+def test_check_fails_a_doubled_capacitor(tmp_path):
+    # every unit extracted twice, as the kit's reports say Magic once did
+    body = "".join(UNIT.format(k=k) for k in range(32))
+    r = capvalue.check(_netlist(tmp_path, body), 16, 6.4, 6.4)
+    assert not r.ok and r.ratio == pytest.approx(2.0), r.message
+
+
+def test_check_reads_continuation_lines_and_suffixes(tmp_path):
+    body = "".join(f"X{k} H VSS cap_cmim\n+ l=6400n w=0.0064m\n" for k in range(16)) + "C1 VSS H 1f\n"
+    r = capvalue.check(_netlist(tmp_path, body), 16, 6.4, 6.4)
+    assert r.ok and r.c_extracted_f == pytest.approx(HAND_F + 1e-15), r.message
+
+
+@pytest.mark.parametrize("bad", ["Cw0 H VSS twelve\n", "X99 H VSS cap_cmim l=6.4u w=abc\n",
+                                 "X99 H VSS cap_cmim l=6.4u\n", "X99 H VSS cap_cmim l=6.4u w=6.4u m=2\n",
+                                 "X99 H VSS VSS cap_cmim l=6.4u w=6.4u\n", "Cw0 H\n", "4 H VSS 1f\n",
+                                 "X99 H VSS cap_cmim l= w=6.4u\n"])
+def test_check_fails_an_unparsable_line(tmp_path, bad):
+    body = "".join(UNIT.format(k=k) for k in range(16)) + bad
+    r = capvalue.check(_netlist(tmp_path, body), 16, 6.4, 6.4)
+    assert not r.ok and "can't be read" in r.message, r.message
+
+
+def test_check_fails_a_missing_or_empty_netlist(tmp_path):
+    assert not capvalue.check(str(tmp_path / "none.spice"), 16, 6.4, 6.4).ok
+    r = capvalue.check(_netlist(tmp_path, "R1 H VSS 1k\n"), 16, 6.4, 6.4)
+    assert not r.ok and "no cap_cmim" in r.message, r.message
