@@ -33,7 +33,13 @@ def compose(recipe):
         if comp is None:
             raise spec.SpecError(recipe.path, f"{a.name}.unit", f"no array compiler for {a.unit} is built yet",
                                  "sg13_lv_nmos, sg13_lv_pmos, cap_cmim")
-        b = comp.compile(ly, a, recipe)
+        try:
+            b = comp.compile(ly, a, recipe)
+        except ValueError as e:
+            if isinstance(e, spec.SpecError):
+                raise
+            # a description the tiler can't draw: name the array, as a bad key would be named
+            raise spec.SpecError(recipe.path, f"arrays.{a.name}", str(e)) from None
         bb = b.cell.bbox()
         dx = x - bb.left * kit.DBU
         top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans(db.Point(int(round(dx / kit.DBU)), 0))))
@@ -104,6 +110,7 @@ def build(path, out):
                 opt = db.SaveLayoutOptions()
                 opt.format = "GDS2"
                 opt.write_context_info = False
+                opt.gds2_write_timestamps = False   # the same recipe gives the same bytes
                 ly.write(tmp, opt)
             else:
                 with open(tmp, "w") as f:

@@ -20,7 +20,7 @@ import pytest
 
 from siklet import blocks, kit, spec, units
 from siklet.arrays import capacitor as tiler
-from siklet.checks import capvalue, dummies
+from siklet.checks import capvalue, dummies, kitlvs
 from siklet.sizing import capacitor as sizing
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -286,35 +286,15 @@ def test_kit_drc_clean_without_density(built, tmp_path):
     assert not fired, f"kit DRC rules fired: {fired}"
 
 
-def _cdl(spice_path, out):
-    """The kit's LVS netlist form: a cap_cmim is a C element (the kit's xschem lvs_format)."""
-    text = Path(spice_path).read_text()
-    text = re.sub(r"^X(\S+ \S+ \S+ cap_cmim )", r"C\1", text, flags=re.M)
-    out.write_text(text)
-    return str(out)
-
-
-def _kit_lvs(gds, netlist, run):
-    p = subprocess.run(["python3", _kit_script("lvs", "run_lvs.py"), f"--layout={gds}", f"--netlist={netlist}",
-                        "--run_mode=deep", f"--run_dir={run}", "--topcell=hold_cap"],
-                       capture_output=True, text=True, timeout=600)
-    log = p.stdout + p.stderr
-    assert "Outcome" in log, f"the kit's LVS did not report an outcome: {log[-2000:]}"
-    return "netlists match" in log and "PASS" in log, log
-
-
-def test_kit_lvs_matches(built, tmp_path):
-    ok, log = _kit_lvs(built["gds"], _cdl(built["spice"], tmp_path / "hold_cap.cdl"), tmp_path / "lvs")
-    assert ok, log[-2000:]
-
-
 def test_kit_lvs_fails_on_a_unit_moved_off_H(built, tmp_path):
-    # LVS must not pass an empty or wrong schematic: one active unit put on VSS must mismatch
-    text = Path(_cdl(built["spice"], tmp_path / "a.cdl")).read_text()
+    # LVS must not pass a wrong schematic: one active unit put on VSS in the CDL view must mismatch
+    cdl = Path(built["out"]) / "cdl" / "hold_cap.cdl"
+    text = cdl.read_text()
     bad = tmp_path / "bad.cdl"
     bad.write_text(re.sub(r"^(CCH_r\S+) H VSS", r"\1 VSS VSS", text, count=1, flags=re.M))
-    ok, log = _kit_lvs(built["gds"], str(bad), tmp_path / "lvs_bad")
-    assert not ok, "the kit's LVS matched a schematic with 15 units on H"
+    assert bad.read_text() != text
+    r = kitlvs.run(built["gds"], str(bad), "hold_cap", str(tmp_path / "lvs_bad"))
+    assert not r.ok, "the kit's LVS matched a schematic with 15 units on H"
 
 
 # --- DR10: C_H extracted by Magic against the hand value ------------------------------------

@@ -163,3 +163,16 @@ def test_broken_recipe_keeps_the_cell_already_built(tmp_path):
     r = _build(tmp_path, [write(tmp_path, d)], out)
     assert r.returncode == 1 and "arrays[1].w" in r.stderr
     assert gds.read_bytes() == old
+
+
+def test_a_description_the_tiler_cant_draw_names_file_and_array(tmp_path):
+    with open(os.path.join(ROOT, "cells", "hold_cap.yaml")) as f:
+        d = yaml.safe_load(f)
+    d["arrays"][0]["rows"], d["arrays"][0]["columns"] = 2, 2
+    d["arrays"][0]["pattern"] = "AB/BA"       # groups not edge-adjacent: no TopMetal1 strap joins them
+    d["arrays"][0]["nets"]["B"] = {"top": "H", "bottom": "VSS"}
+    p = write(tmp_path, d, "hold_cap.yaml")
+    r = _build(tmp_path, [p], tmp_path / "build")
+    assert r.returncode == 1
+    assert f"{p}: arrays.CH: group" in r.stderr and "Traceback" not in r.stderr
+    assert not (tmp_path / "build" / "gds" / "hold_cap.gds").exists()

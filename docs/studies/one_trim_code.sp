@@ -1,0 +1,145 @@
+* one_trim_code: does one trim code, found at VIN 0.6 V, keep the hold switch's current into H at zero at every VIN?
+* Study deck, not a bench of a signed-off block. Run by docs/studies/run_one_trim_code.sh, which rewrites the
+* corner (.lib) and temp_c lines in its run folder copy. Figures print as 'name = number' in mV, fA, fA/mV.
+*
+* Inputs:  hold_switch as built (spice/hold_switch.spice in the run folder), kit corner, temperature, VDD.
+* Outputs: per shield level (dn, dp) and VIN: vos0_mv, slope_fa_per_mv, i_h_fa_at_code, droop_mv_at_code;
+*          code = vos0 at VIN 0.6 V of the same shield level; droop = |i_h| x t_hold / c_h.
+* Hold bias: S2 closed (A on SH), bodies on SH, G1 = SH - dn, G2 = SH + dp, Vos = SH - H.
+
+.lib cornerMOSlv.lib mos_ff
+.param temp_c = 85
+.param vdd = 1.2
+.param vin_cal = 0.6
+.param d_plan = 0.28
+.param c_h = 1e-12
+.param t_hold = 0.1
+.param vos_span = 5e-3
+.param vos_step = 1e-4
+.temp {temp_c}
+.csparam temp_c = {temp_c}
+.csparam vdd = {vdd}
+.csparam c_h = {c_h}
+.csparam t_hold = {t_hold}
+.csparam vos_span = {vos_span}
+.csparam vos_step = {vos_step}
+.csparam d_plan = {d_plan}
+.csparam vin_cal = {vin_cal}
+* The kit's .spiceinit sets no option; these are ngspice's defaults, written out so the run states them.
+.option gmin=1e-12 abstol=1e-12 reltol=1e-3 vntol=1e-6
+
+.include spice/hold_switch.spice
+
+Vdd vdd 0 {vdd}
+
+* Held bench. Stand-in, study only: an ideal source holds H at VIN; the current it sinks is the net switch current into H.
+Vh_standin h 0 {vin_cal}
+Vsh sh 0 {vin_cal}
+Vdn sh g1 {d_plan}
+Vdp g2 sh {d_plan}
+Xsw sh h sh g1 g2 vdd 0 hold_switch
+
+* Cross-check bench: H_x on an ideal 1 pF, charged to VIN through an ideal switch that opens at 1 us.
+* Stand-ins, study only: Vhx_standin and Sx_standin charge H_x; Eshx_standin is an ideal DDA, SH_x = H_x + vos_x.
+Vhx_standin hx_src 0 {vin_cal}
+Sx_standin hx_src hx ctl_x 0 sw_standin
+.model sw_standin sw vt=0.5 vh=0 ron=1 roff=1e18
+Vctl_x ctl_x 0 pwl(0 1 1u 1 2u 0)
+Ch_x hx 0 {c_h}
+Eshx_standin shx vosx hx 0 1
+Vvosx vosx 0 0
+Vdnx shx g1x {d_plan}
+Vdpx g2x shx {d_plan}
+Xswx shx hx shx g1x g2x vdd 0 hold_switch
+
+.control
+* One thread: cktsetup reads num_threads at the first analysis and overrides OMP_NUM_THREADS.
+set num_threads=1
+echo temp_c = $&temp_c
+echo vdd_v = $&vdd
+
+* Shield levels: the plan's 0.28 V, 10 mV below it, and 0.15 V (the level the rails allow at 1.08 V, VIN 0.8 V).
+* Each level: VIN 0.6 V first (the calibration), then 0.35 and 0.85 V.
+foreach dnt 028 027 015
+  foreach dpt 028 027 015
+    let dn = $dnt / 100
+    let dp = $dpt / 100
+    alter Vdn dc = $&dn
+    alter Vdp dc = $&dp
+    set tag = dn{$dnt}_dp{$dpt}
+    foreach vt 060 035 085
+      let vin = $vt / 100
+      alter Vh_standin dc = $&vin
+      let lo = vin - vos_span
+      let hi = vin + vos_span
+      dc Vsh $&lo $&hi $&vos_step
+      * vos0: where the current into H crosses zero; slope over +/-0.5 mV around it.
+      meas dc vsh0 when i(vh_standin)=0
+      let xa = vsh0 - 0.5e-3
+      let xb = vsh0 + 0.5e-3
+      meas dc i_a find i(vh_standin) at=$&xa
+      meas dc i_b find i(vh_standin) at=$&xb
+      let vos0_mv = (vsh0 - vin) * 1e3
+      let slope = (i_b - i_a) * 1e15
+      if $vt = 060
+        set vos_code = "$&vos0_mv"
+      end
+      echo vos0_mv_{$tag}_vin{$vt} = $&vos0_mv
+      echo slope_fa_per_mv_{$tag}_vin{$vt} = $&slope
+      * The part keeps VIN 0.6 V's code: Vos held at vos_code, op at that exact point.
+      let vcode = vin + $vos_code * 1e-3
+      alter Vsh dc = $&vcode
+      op
+      let ih = i(vh_standin) * 1e15
+      let droop = abs(i(vh_standin)) * t_hold / c_h * 1e3
+      let droop_signed = i(vh_standin) * t_hold / c_h * 1e3
+      echo i_h_fa_at_code_{$tag}_vin{$vt} = $&ih
+      echo droop_mv_at_code_{$tag}_vin{$vt} = $&droop
+      echo droop_signed_mv_at_code_{$tag}_vin{$vt} = $&droop_signed
+      if $dnt = 028
+        if $dpt = 028
+          set vos_code_plan = "$vos_code"
+        end
+      end
+      * Shield level moved away from the plan's 0.28 V while the part keeps the plan level's code.
+      let vplan = vin + $vos_code_plan * 1e-3
+      alter Vsh dc = $&vplan
+      op
+      let ihp = i(vh_standin) * 1e15
+      echo i_h_fa_at_plan_code_{$tag}_vin{$vt} = $&ihp
+    end
+  end
+end
+
+* Untrimmed point (Vos = 0, dn = dp = 0.28 V, VIN 0.6 V): op on the held bench, then the floating 1 pF transient.
+alter Vdn dc = $&d_plan
+alter Vdp dc = $&d_plan
+alter Vh_standin dc = $&vin_cal
+alter Vsh dc = $&vin_cal
+op
+let ih0 = i(vh_standin) * 1e15
+let dv_op = i(vh_standin) * (t_hold - 2e-6) / c_h * 1e3
+echo xcheck_i_h_fa_op = $&ih0
+echo xcheck_dv_op_mv = $&dv_op
+* Vectors stay in their analysis' plot; a variable carries the op figure into the transient's.
+set dv_op_mv = "$&dv_op"
+
+* Steps by count: tmax = t_hold / 1e4.
+let tmax = t_hold / 1e4
+tran $&tmax $&t_hold 0 $&tmax
+meas tran vx_start find v(hx) at=2e-6
+meas tran vx_end find v(hx) at=$&t_hold
+let dv_tran = (vx_end - vx_start) * 1e3
+let i_tran = (vx_end - vx_start) * c_h / (t_hold - 2e-6) * 1e15
+echo xcheck_dv_tran_mv = $&dv_tran
+echo xcheck_i_h_fa_tran = $&i_tran
+let err = abs(dv_tran - $dv_op_mv)
+echo xcheck_err_mv = $&err
+
+* Option check (DR5): tighter abstol and gmin at the untrimmed point; the run script greps for failed stepping.
+option abstol=1e-15 gmin=1e-15
+op
+let ih0t = i(vh_standin) * 1e15
+echo xcheck_i_h_fa_op_abstol1e15 = $&ih0t
+.endc
+.end

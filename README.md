@@ -41,9 +41,10 @@ Limits are by count (steps, samples), never by seconds; the times below are meas
 
 | run | time | conditions |
 |---|---|---|
-| make test | MEASURED_TIME_PLACEHOLDER on 8 cores | CI's .ci/run, signoff/shielded_sh.toml, all corners |
+| .ci/run (make, make test) | 55 s on 8 cores | fresh clone, empty HOME, empty build/ (venv made and filled from PyPI), commit 3f20a34: 119 tests, then `signoff run` (lock, drc, lvs, pex, one fault; no bench yet) |
 
-- Budget: under 60 minutes on 8 cores and under 120 on 2. CI runs 40 Monte Carlo samples; the 500-sample run stays out of CI (`make mc`, not written yet).
+- Budget: under 60 minutes on 8 cores and under 120 on 2. No bench exists yet, so no corner or Monte Carlo run is in CI; it will run 40 samples, and the 500-sample run stays out of CI (`make mc`, not written yet).
+- Not measured: a run on 2 cores.
 
 ## Layout of the repository
 
