@@ -41,10 +41,11 @@ Limits are by count (steps, samples), never by seconds; the times below are meas
 
 | run | time | conditions |
 |---|---|---|
-| .ci/run (make, make test) | 55 s on 8 cores | fresh clone, empty HOME, empty build/ (venv made and filled from PyPI), commit 3f20a34: 119 tests, then `signoff run` (lock, drc, lvs, pex, one fault; no bench yet) |
+| .ci/run (make, make test) | 49 s on 8 cores | fresh clone, empty HOME, empty build/ (venv made and filled from PyPI), commit 9e85ce3: 119 tests in 33 s, then `signoff run` (lock, drc, lvs, pex, one fault; no bench yet) |
+| .ci/run (make, make test) | 49 s on 2 cores | the same, pinned to two cores of this machine with taskset |
 
 - Budget: under 60 minutes on 8 cores and under 120 on 2. No bench exists yet, so no corner or Monte Carlo run is in CI; it will run 40 samples, and the 500-sample run stays out of CI (`make mc`, not written yet).
-- Not measured: a run on 2 cores.
+- Not measured: a machine that has only 2 cores (the 2-core row is a pinned run on an 8-core machine).
 
 ## Layout of the repository
 
