@@ -35,9 +35,9 @@ def compose(recipe):
                                  "sg13_lv_nmos, sg13_lv_pmos, cap_cmim")
         try:
             b = comp.compile(ly, a, recipe)
+        except spec.SpecError:
+            raise
         except ValueError as e:
-            if isinstance(e, spec.SpecError):
-                raise
             # a description the tiler can't draw: name the array, as a bad key would be named
             raise spec.SpecError(recipe.path, f"arrays.{a.name}", str(e)) from None
         bb = b.cell.bbox()

@@ -21,6 +21,7 @@ import pytest
 from siklet import blocks, kit, spec, units
 from siklet.arrays import capacitor as tiler
 from siklet.checks import capvalue, dummies, kitlvs
+from siklet.route import pin
 from siklet.sizing import capacitor as sizing
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -56,6 +57,16 @@ def _without_units(gds, out, pick):
     arr.clear_insts()
     for ci in others + kept:
         arr.insert(ci)
+    ly.write(str(out))
+    return str(out)
+
+
+def _with_pins(ly, b, out):
+    """A lone array under a top cell hold_cap with its pins, as blocks.compose draws a lone array."""
+    top = ly.create_cell("hold_cap")
+    top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans()))
+    for p in b.ports:
+        pin(top, p.net, p.metal, *p.box)
     ly.write(str(out))
     return str(out)
 
@@ -170,14 +181,8 @@ def test_two_rings_one_side_short_by_one_fails(recipe, tmp_path, side):
     a = spec.load(RECIPE).arrays[0]
     a.dummies = 2
     ly = units.new_layout()
-    top = ly.create_cell("hold_cap")
     b = tiler.compile(ly, a, recipe)
-    top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans()))
-    from siklet.route import pin
-    for p in b.ports:
-        pin(top, p.net, p.metal, *p.box)
-    full = tmp_path / "two_rings.gds"
-    ly.write(str(full))
+    full = _with_pins(ly, b, tmp_path / "two_rings.gds")
     ok = dummies.check(str(full), "H", "VSS", "hold_cap")
     assert ok.ok and ok.left == ok.right == ok.bottom == ok.top == 2, ok.message
     gds = _without_units(str(full), tmp_path / f"two_short_{side}.gds", _column(side))
@@ -211,15 +216,9 @@ def test_no_dummies_array_builds_and_fails_the_check(recipe, tmp_path):
     a.dummies = 0
     del a.nets["dummy"]
     ly = units.new_layout()
-    top = ly.create_cell("hold_cap")
     b = tiler.compile(ly, a, recipe)
     assert len(b.devices) == 16 and all(p.box[3] > p.box[1] for p in b.ports)
-    top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans()))
-    from siklet.route import pin
-    for p in b.ports:
-        pin(top, p.net, p.metal, *p.box)
-    gds = tmp_path / "bare.gds"
-    ly.write(str(gds))
+    gds = _with_pins(ly, b, tmp_path / "bare.gds")
     r = dummies.check(str(gds), "H", "VSS", "hold_cap")
     assert not r.ok and "no dummy ring" in r.message, r.message
 
