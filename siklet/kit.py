@@ -1,8 +1,4 @@
-"""SG13G2 facts the tilers need: layers, grid, and the few rule values, each with its rule name.
-
-Rule values are from the kit's layout rules as its KLayout DRC deck checks them
-(SG13G2 Layout Rules, sections 5 and 6); the deck stays the judge.
-"""
+# Rule values are the kit's layout rules (SG13G2 Layout Rules, sections 5 and 6), keyed by rule name.
 import os
 
 KIT = "ihp-sg13g2"
@@ -48,6 +44,10 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
 # Rule values in um, keyed by the kit's rule name.
@@ -65,15 +65,20 @@ RULES = {
     "Cnt.g2": 0.09,  # pSD overlap of Cont on pSD-Activ
     "M1.a": 0.16,    # Metal1 width
     "M1.b": 0.18,    # Metal1 space
-    "M1.c1": 0.05,   # Metal1 end-of-line enclosure of Cont
+    "M1.c": 0.0,     # Metal1 enclosure of Cont
+    "M1.c1": 0.05,   # Metal1 endcap enclosure of Cont
     "M1.d": 0.09,    # Metal1 area, um^2
     "M2.a": 0.20,    # Metal2 width
     "M2.b": 0.21,    # Metal2 space
     "M2.d": 0.144,   # Metal2 area, um^2
     "V1.a": 0.19,    # Via1 width (fixed)
     "V1.b": 0.22,    # Via1 space
-    "V1.c1": 0.05,   # Metal1 end-of-line enclosure of Via1
-    "Vn.c1": 0.05,   # Metal(n+1) end-of-line enclosure of Via(n)
+    "V1.c": 0.01,    # Metal1 enclosure of Via1
+    "V1.c1": 0.05,   # Metal1 endcap enclosure of Via1
+    "Vn.c": 0.005,   # Metal(n) enclosure of Via(n)
+    "Vn.c1": 0.05,   # Metal(n) endcap enclosure of Via(n)
+    "Mn.c": 0.005,   # Metal(n) enclosure of Via(n-1)
+    "Mn.c1": 0.05,   # Metal(n) endcap enclosure of Via(n-1)
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
     "NW.c": 0.31,    # NWell enclosure of P+Activ
     "NW.d": 0.31,    # NWell space to N+Activ
@@ -88,6 +93,16 @@ RULES = {
     "MIM.b": 0.6,    # MIM space
     "MIM.c": 0.6,    # Metal5 enclosure of MIM
     "M5.b": 0.21,    # Metal5 space
+    "TV1.a": 0.42,   # TopVia1 width (fixed)
+    "TV1.b": 0.42,   # TopVia1 space
+    "TV1.c": 0.10,   # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,   # TopMetal1 enclosure of TopVia1
+    "TV2.a": 0.90,   # TopVia2 width (fixed)
+    "TV2.b": 1.06,   # TopVia2 space
+    "TV2.c": 0.50,   # TopMetal1 enclosure of TopVia2
+    "TV2.d": 0.50,   # TopMetal2 enclosure of TopVia2
+    "TM2.a": 2.00,   # TopMetal2 width
+    "TM2.b": 2.00,   # TopMetal2 space
 }
 
 # Isolated p-well ring, drawn as the kit's isolbox PCell draws it (wellwidth 1.05u).

@@ -1,18 +1,15 @@
-"""Netlist writers: one subcircuit per cell, pins in the recipe's order, two views.
+import os
 
-Views:
-- SPICE (build/spice/CELL.spice): X lines, because the kit's ngspice models define
-  sg13_lv_nmos, sg13_lv_pmos and cap_cmim as subcircuits; signoff and the benches read it;
-- CDL (build/cdl/CELL.cdl): the same devices as M and C elements, the form that the kit's
-  KLayout LVS deck reads (it takes an X line of a kit device for an undefined subcircuit).
-"""
-
+# The SPICE view keeps X lines, because the kit's ngspice models define its devices as subcircuits.
+# The kit's KLayout LVS deck takes such a line for an undefined subcircuit, so the CDL view writes
+# each device as its M, C or R element.
 CDL_ELEMENT = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C", "rppd": "R"}
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 2}
 
 
 def subckt(cell, pins, devices, source):
-    lines = [f"* {cell}: written by siklet.netlist from {source}; do not edit",
+    # the recipe's file name only, so that no emitted file carries a folder of the machine
+    lines = [f"* {cell}: written by siklet.netlist from {os.path.basename(str(source))}; do not edit",
              f".subckt {cell} {' '.join(pins)}"]
     lines += devices
     lines.append(f".ends {cell}")

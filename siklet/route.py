@@ -1,10 +1,3 @@
-"""Straps, vias, pins and labels, drawn with klayout.db in um on the kit's grid.
-
-Invariants:
-- every coordinate is snapped to the kit grid (5 nm);
-- a via stack keeps each metal's enclosure and minimum area;
-- a pin is a label on the metal's text layer and a shape on its pin layer, in the cell that gets it.
-"""
 import math
 
 import klayout.db as db
@@ -62,7 +55,6 @@ def _fill(cell, name, x1, y1, x2, y2, size, space):
     ny = int(math.floor((y2 - y1 - size) / pitch + 1e-9)) + 1
     if nx < 1 or ny < 1:
         raise ValueError(f"no room for one {name} in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
-    # centre the array in the box
     # centre the array in the box; snap the origin once so the pitch stays exact
     x0 = kit.snap(x1 + (x2 - x1 - (nx * size + (nx - 1) * space)) / 2)
     y0 = kit.snap(y1 + (y2 - y1 - (ny * size + (ny - 1) * space)) / 2)
@@ -80,9 +72,15 @@ def via_stack(cell, x, y, bottom, top, w=None, h=None, extend="both"):
     extend: where a pad grows to meet the metal's minimum area: 'both', 'down' or 'up'
     (the side a stub leaves from, so the pad stays clear of its neighbours on the other).
     """
+    if extend not in ("both", "down", "up"):
+        raise ValueError(f"via_stack extend={extend!r}: use 'both', 'down' or 'up'")
     i0, i1 = METALS.index(bottom), METALS.index(top)
+    if i0 > i1:
+        raise ValueError(f"via_stack from {bottom} up to {top}: the bottom metal lies above the top")
     w = w or VIA_SIZE + 2 * VIA_ENC
     h = h or VIA_SIZE + 2 * VIA_ENC
+    if min(w, h) < VIA_SIZE + 2 * VIA_ENC - 1e-9:
+        raise ValueError(f"via_stack pad {w} x {h} um: under {VIA_SIZE + 2 * VIA_ENC:.2f} um, the via's enclosure")
     for k in range(i0, i1 + 1):
         m = METALS[k]
         pw, ph = max(w, METAL_MIN_W[m]), max(h, METAL_MIN_W[m])

@@ -1,23 +1,17 @@
 """cap_cmim array: netlister and tiler.
 
-Floor plan (rows counted from the bottom, columns from the left, one pitch for every unit):
+Floor plan, rows from the bottom and columns from the left, one pitch for every unit:
 
-    d d d d d d        d: dummy unit, both plates on the dummy net (VSS), top plate tied down
-    d A A A A d           to Metal5 by a TopMetal1 tab with TopVia1 on the array's outer side
-    d A A A A d        A: active unit, top plate on TopMetal1 strapped to its neighbours of the same group
-    d A A A A d
-    d A A A A d        dummies: rings of dummy units, equal on every side
-    d d d d d d        Metal5: one plate under every unit, the bottom plates' net
+    d d d d d d        d  dummy, both plates on the dummy net, its top plate tied down to Metal5
+    d A A A A d           by a TopMetal1 tab and TopVia1 on the array's outer side
+    d A A A A d        A  active unit, top plate strapped on TopMetal1 to its neighbours of the same net
+    d A A A A d        |  a TopMetal2 stripe over every active column, on TopVia2 to each plate of
+    d A A A A d           the column, from the bottom edge of the cell to the top edge
+    d d d d d d        Metal5 is one plate under every unit, the bottom plates' net
 
-Inputs: an Array (unit cap_cmim; w = l = 0 means the side is solved from value), its Recipe.
-Outputs: Built with the array cell (origin at its lower-left corner), one SPICE line per unit
-(the kit's cap_cmim ignores m=), a TopMetal1 pin box per top-plate net, a Metal5 pin box for the
-bottom net, and notes (unit, pitch, rows, columns, dummies, drawn value, size).
-Invariants:
-- pitch keeps MIM.b (MIM space 0.6), TM1.b (TopMetal1 space 1.64) between plates of different nets,
-  and MIM.e (TopMetal1 space to MIM 0.6);
-- straps are TM1.a (1.64) wide; each group's units must be edge-adjacent to be joined on TopMetal1;
-- every bottom plate and every dummy plate is on one net (one Metal5 plate).
+The closed ring of dummy plates leaves TopMetal1 no way out, so the top-plate net leaves on
+TopMetal2. Every active unit gets the same stripe and vias, and the stripes run through both
+dummy rows, so the array stays symmetric about both axes.
 """
 import math
 
@@ -28,10 +22,14 @@ from ..route import rect
 from ..sizing import capacitor as sizing
 from . import Built, Port
 
-TV1_SIZE = 0.42       # TV1.a: TopVia1 width (fixed)
-TV1_SPACE = 0.42      # TV1.b: TopVia1 space
-TV1_M5_ENC = 0.10     # TV1.c: Metal5 enclosure of TopVia1
-TV1_TM1_ENC = 0.42    # TV1.d: TopMetal1 enclosure of TopVia1
+TV1_SIZE = kit.RULES["TV1.a"]
+TV1_SPACE = kit.RULES["TV1.b"]
+TV1_M5_ENC = kit.RULES["TV1.c"]
+TV1_TM1_ENC = kit.RULES["TV1.d"]
+TV2_SIZE = kit.RULES["TV2.a"]
+TV2_SPACE = kit.RULES["TV2.b"]
+TV2_ENC = max(kit.RULES["TV2.c"], kit.RULES["TV2.d"])
+TV2_PER_SIDE = 2      # TopVia2 per active plate, in x and in y, where the plate holds them
 TIE_CLEAR = 0.60      # dummy tie via kept MIM.b away from its MIM, so no via rule meets the MIM
 MIM_E = 0.60          # MIM.e: TopMetal1 space to MIM
 STRAP_W = kit.RULES["TM1.a"]
@@ -46,10 +44,21 @@ def _um_box(ly, cell, name):
     return (b.left * kit.DBU, b.bottom * kit.DBU, b.right * kit.DBU, b.top * kit.DBU)
 
 
-def pitch(w, l, tm1_inset):
+def exit_vias(plate_w):
+    """TopVia2 per side of an active plate plate_w wide, and the TopMetal2 stripe width over them."""
+    room = plate_w - 2 * TV2_ENC
+    n = min(TV2_PER_SIDE, int(math.floor((room - TV2_SIZE) / (TV2_SIZE + TV2_SPACE) + 1e-9)) + 1)
+    if n < 1:
+        raise ValueError(f"a TopMetal1 plate of {plate_w:.3f} um holds no TopVia2 with TV2.c; "
+                         f"the unit must be wider than {TV2_SIZE + 2 * TV2_ENC:.2f} um")
+    span = n * TV2_SIZE + (n - 1) * TV2_SPACE
+    return n, kit.snap(max(kit.RULES["TM2.a"], span + 2 * TV2_ENC))
+
+
+def pitch(w, l, tm1_inset, stripe_w=0.0):
     """Unit pitch (x, y) in um for a w x l MIM whose TopMetal1 plate sits tm1_inset inside it."""
     px = max(w + kit.RULES["MIM.b"], w - 2 * tm1_inset + kit.RULES["TM1.b"],
-             w - tm1_inset + MIM_E)
+             w - tm1_inset + MIM_E, stripe_w + kit.RULES["TM2.b"])
     py = max(l + kit.RULES["MIM.b"], l - 2 * tm1_inset + kit.RULES["TM1.b"],
              l - tm1_inset + MIM_E)
     return math.ceil(px / kit.GRID - 1e-9) * kit.GRID, math.ceil(py / kit.GRID - 1e-9) * kit.GRID
@@ -88,6 +97,19 @@ def _groups_connected(grid):
                              "on TopMetal1 between neighbours only")
 
 
+def _column_nets(grid, top_of):
+    """Top net of each column that holds active units; raise where a column holds two."""
+    out = {}
+    for j in range(len(grid[0])):
+        nets = {top_of(i, j) for i in range(len(grid)) if grid[i][j] != "."}
+        if len(nets) > 1:
+            raise ValueError(f"column {j} holds top plates on {sorted(nets)}; the top plates leave on one "
+                             "TopMetal2 stripe per column, so a column must hold one top net")
+        if nets:
+            out[j] = nets.pop()
+    return out
+
+
 def _nets(array):
     groups = array.groups()
     bottoms = {array.nets[g]["bottom"] for g in groups}
@@ -118,7 +140,8 @@ def compile(ly, array, recipe):
     mx1, my1, mx2, my2 = _um_box(ly, unit, "MIM")
     tx1, ty1, tx2, ty2 = _um_box(ly, unit, "TopMetal1")
     tm1_inset = kit.snap(min(tx1 - mx1, ty1 - my1, mx2 - tx2, my2 - ty2))
-    px, py = pitch(w, l, tm1_inset)
+    n_tv2, stripe_w = exit_vias(min(tx2 - tx1, ty2 - ty1))
+    px, py = pitch(w, l, tm1_inset, stripe_w)
 
     # outer margin from the MIM edge: the dummy tie tab's TopMetal1 enclosure of its via
     m5_reach = TIE_CLEAR + TV1_SIZE + TV1_M5_ENC
@@ -133,7 +156,12 @@ def compile(ly, array, recipe):
     def plate_box(i, j):
         return (x0 + j * px + tx1, y0 + i * py + ty1, x0 + j * px + tx2, y0 + i * py + ty2)
 
-    devices, first_plate = [], {}
+    def top_of(i, j):
+        g = grid[i][j]
+        return array.nets["dummy" if g == "." else g]["top"]
+
+    columns = _column_nets(grid, top_of)
+    devices = []
     for i in range(nrow):
         for j in range(ncol):
             g = grid[i][j]
@@ -146,15 +174,10 @@ def compile(ly, array, recipe):
                                f"w={units.um(w)} l={units.um(l)}")
             else:
                 top = array.nets[g]["top"]
-                first_plate.setdefault(top, plate_box(i, j))
                 devices.append(f"X{array.name}_r{i}c{j} {top} {bottom_net} cap_cmim "
                                f"w={units.um(w)} l={units.um(l)}")
 
     # TopMetal1 straps between edge-adjacent units of one top net (dummies join dummies)
-    def top_of(i, j):
-        g = grid[i][j]
-        return array.nets["dummy" if g == "." else g]["top"]
-
     sx1 = (tx1 + tx2 - STRAP_W) / 2
     sy1 = (ty1 + ty2 - STRAP_W) / 2
     for i in range(nrow):
@@ -182,8 +205,30 @@ def compile(ly, array, recipe):
     ax2, ay2 = x0 + (ncol - 1) * px + mx2 + reach, y0 + (nrow - 1) * py + my2 + reach
     rect(cell, "Metal5", ax1, ay1, ax2, ay2)
 
-    ports = [Port(net, "pin", metal="TopMetal1", box=tuple(kit.snap(v) for v in box))
-             for net, box in first_plate.items()]
+    # TOPMETAL2 EXIT
+    bb = cell.dbbox()
+    ports, pinned = [], set()
+    via_x = [v - (tx1 + tx2) / 2 for v in _via_row(tx1, tx2, TV2_SIZE, TV2_SPACE, n_tv2)]
+    via_y = [v - (ty1 + ty2) / 2 for v in _via_row(ty1, ty2, TV2_SIZE, TV2_SPACE, n_tv2)]
+    for j, net in sorted(columns.items()):
+        xc = x0 + j * px + (tx1 + tx2) / 2
+        rect(cell, "TopMetal2", xc - stripe_w / 2, bb.bottom, xc + stripe_w / 2, bb.top)
+        for i in range(nrow):
+            if grid[i][j] == ".":
+                continue
+            yc = y0 + i * py + (ty1 + ty2) / 2
+            for dx in via_x:
+                for dy in via_y:
+                    rect(cell, "TopVia2", xc + dx, yc + dy, xc + dx + TV2_SIZE, yc + dy + TV2_SIZE)
+        if net not in pinned:
+            # the pin is the stripe's end above the top row of MIMs, at the cell's top edge
+            ports.append(Port(net, "pin", metal="TopMetal2",
+                              box=(kit.snap(xc - stripe_w / 2), kit.snap(y0 + (nrow - 1) * py + my2),
+                                   kit.snap(xc + stripe_w / 2), kit.snap(bb.top))))
+            pinned.add(net)
+    lost = sorted({array.nets[g]["top"] for g in array.groups()} - pinned)
+    if lost:
+        raise ValueError(f"top net(s) {lost} hold no column of their own, so they have no TopMetal2 exit")
     # the Metal5 margin below the bottom row of MIMs, where the bottom plate is bare of MIM
     ports.append(Port(bottom_net, "pin", metal="Metal5",
                       box=(kit.snap(ax1), kit.snap(ay1), kit.snap(ax2), kit.snap(y0 + my1))))
@@ -228,11 +273,13 @@ def _tie(cell, mim, plate, side):
             rect(cell, "TopVia1", v1, y, v2, y + TV1_SIZE)
 
 
-def _via_row(a, b):
-    """Left (or lower) edges of TopVia1 squares at TV1.a/TV1.b pitch, centred in a..b."""
-    p = TV1_SIZE + TV1_SPACE
-    n = int(math.floor((b - a - TV1_SIZE) / p + 1e-9)) + 1
+def _via_row(a, b, size=TV1_SIZE, space=TV1_SPACE, count=None):
+    """Left (or lower) edges of via squares at size + space pitch, centred in a..b; as many as fit, or count."""
+    p = size + space
+    n = int(math.floor((b - a - size) / p + 1e-9)) + 1
+    if count is not None:
+        n = min(n, count)
     if n < 1:
-        raise ValueError(f"no room for a TopVia1 between {a:.3f} and {b:.3f} um")
-    start = a + (b - a - (n * TV1_SIZE + (n - 1) * TV1_SPACE)) / 2
+        raise ValueError(f"no room for a via of {size} um between {a:.3f} and {b:.3f} um")
+    start = a + (b - a - (n * size + (n - 1) * space)) / 2
     return [kit.snap(start + k * p) for k in range(n)]

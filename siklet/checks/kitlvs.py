@@ -1,18 +1,21 @@
-"""The kit's KLayout LVS deck (run_lvs.py, deep mode) on one emitted cell against its CDL view.
-
-Inputs: the GDS, the CDL, the top cell, a run folder.
-Outputs: Result(ok, circuit status, mismatches), read from the deck's .lvsdb cross-reference.
-Invariants: a missing deck, file or database, a deck crash, or a cross-reference without the top
-circuit is a failure, never a pass. The deck's own exit code and summary are kept in the result.
-"""
+"""The kit's KLayout LVS deck (run_lvs.py, deep mode) on one cell against its CDL view."""
 import dataclasses
 import os
+import re
 import subprocess
 import sys
 
 import klayout.db as db
 
 from .. import kit
+
+TIMEOUT = 600   # s, per deck run
+
+PASS_LINE = "Congratulations! Netlists match."
+FAIL_PHRASES = ("netlists don't match", "netlists do not match")
+SUMMARY_ROW = re.compile(r"^.*\|\s*(Status|Errors)\s*\|\s*(.*?)\s*\|\s*$", re.M)
+XREF_MESSAGE = re.compile(r"M\(([EW])\s+B\('((?:[^'\\]|\\.)*)'\)")
+LINE_PREFIX = re.compile(r"^.*Memory Usage \(\d+K\) : |^\d\d-\w{3}-\d{4} [\d:]+ \| \w+\s*\| ")
 
 
 @dataclasses.dataclass
@@ -30,49 +33,173 @@ def deck():
     return path
 
 
+def database_path(gds, run_dir):
+    # The deck names its database after the layout file, not after the top cell.
+    base = os.path.basename(os.path.abspath(gds)).split(".")[0]
+    return os.path.join(run_dir, f"{base}.lvsdb")
+
+
+# DECK LOG
+
+def _bare(line):
+    return " ".join(LINE_PREFIX.sub("", line).strip(" |").split())
+
+
+def read_log(text):
+    problems = []
+
+    # fail lines
+    seen = set()
+    for line in text.splitlines():
+        for phrase in FAIL_PHRASES:
+            if phrase in line.lower() and phrase not in seen:
+                seen.add(phrase)
+                problems.append(f"deck printed: {_bare(line)}")
+
+    # summary table
+    rows = SUMMARY_ROW.findall(text)
+    statuses = [value for key, value in rows if key == "Status"]
+    if not statuses:
+        problems.append("deck printed no Status row in its summary")
+    problems += [f"deck summary: Status {value}" for value in statuses if value != "PASS"]
+    problems += [f"deck summary: Errors {value}" for key, value in rows if key == "Errors" and value != "0"]
+
+    # An undecided run is never a pass.
+    if PASS_LINE not in text:
+        problems.append(f"deck printed no PASS signature ({PASS_LINE})")
+    return problems
+
+
+# CROSS-REFERENCE
+
+def _name(item):
+    if item is None:
+        return "None"
+    if isinstance(item, db.Circuit):
+        return item.name
+    return item.expanded_name()
+
+
+def _ref_name(ref):
+    if ref is None:
+        return "None"
+    if isinstance(ref, db.NetPinRef):
+        return f"pin {ref.pin().name()}"
+    if isinstance(ref, db.NetTerminalRef):
+        return f"{ref.device().expanded_name()}.{ref.terminal_def().name}"
+    return f"{ref.subcircuit().expanded_name()}.{ref.pin().name()}"
+
+
+def _pair_problems(kind, pair, where):
+    first, second = pair.first(), pair.second()
+    label = f"{where}{kind} {_name(first)} / {_name(second)}"
+    if first is None:
+        return [f"{label}: only in the schematic"]
+    if second is None:
+        return [f"{label}: only in the layout"]
+    if str(pair.status()) != "Match":
+        return [f"{label}: {pair.status()}"]
+    return []
+
+
 def read_lvsdb(path, top):
-    """The cross-reference of an .lvsdb: (status of the top circuit, list of mismatch lines)."""
     if not os.path.isfile(path):
-        raise FileNotFoundError(f"{path}: the LVS deck wrote no database")
+        raise FileNotFoundError(f"{path}: the LVS deck wrote no database under this name")
     lvs = db.LayoutVsSchematic()
-    lvs.read(path)
+    try:
+        lvs.read(path)
+    except RuntimeError as error:
+        raise ValueError(f"{path}: unreadable LVS database ({error})") from error
     xref = lvs.xref()
-    if xref is None:
-        raise RuntimeError(f"{path}: no cross-reference in the LVS database")
-    found, bad = None, []
-    for cp in xref.each_circuit_pair():
-        a, b = cp.first(), cp.second()
-        name = (a or b).name
+    if xref is None or xref.circuit_count() == 0:
+        raise ValueError(f"{path}: no cross-reference in the LVS database")
+
+    status, problems = None, []
+    for circuit in xref.each_circuit_pair():
+        layout, schematic = circuit.first(), circuit.second()
+        name = (layout or schematic).name
         if name.lower() == top.lower():
-            found = str(cp.status())
-        if a is None or b is None:
-            bad.append(f"circuit {name}: only in the {'schematic' if a is None else 'layout'}")
+            status = str(circuit.status())
+        if layout is None or schematic is None:
+            problems.append(f"circuit {name}: only in the {'schematic' if layout is None else 'layout'}")
             continue
-        for kind, pairs in (("net", xref.each_net_pair(cp)), ("pin", xref.each_pin_pair(cp)),
-                            ("device", xref.each_device_pair(cp))):
-            for p in pairs:
-                if str(p.status()) not in ("Match", "MatchWithWarning"):
-                    f, s = p.first(), p.second()
-                    nm = lambda o: "-" if o is None else (o.name() if callable(o.name) else o.name)  # noqa: E731
-                    bad.append(f"{kind} {nm(f)} / {nm(s)}: {p.status()}")
-    if found is None:
-        raise RuntimeError(f"{path}: the top circuit {top} is not in the cross-reference")
-    return found, bad
+        if str(circuit.status()) != "Match":
+            problems.append(f"circuit {name}: {circuit.status()}")
+
+        where = f"{name}: "
+        for kind, pairs in (("pin", xref.each_pin_pair(circuit)), ("device", xref.each_device_pair(circuit)),
+                            ("subcircuit", xref.each_subcircuit_pair(circuit))):
+            for pair in pairs:
+                problems += _pair_problems(kind, pair, where)
+
+        for net in xref.each_net_pair(circuit):
+            problems += _pair_problems("net", net, where)
+            if net.first() is not None and "," in net.first().name:
+                labels = ", ".join(net.first().name.split(","))
+                problems.append(f"{where}layout net {net.first().name} joins the labels {labels}")
+            if net.first() is None or net.second() is None:
+                continue
+            for refs in (xref.each_net_terminal_pair(net), xref.each_net_pin_pair(net),
+                         xref.each_net_subcircuit_pin_pair(net)):
+                for ref in refs:
+                    if ref.first() is None:
+                        problems.append(f"{where}net {_name(net.first())}: {_ref_name(ref.second())} "
+                                        "only in the schematic")
+                    elif ref.second() is None:
+                        problems.append(f"{where}net {_name(net.first())}: {_ref_name(ref.first())} "
+                                        "only in the layout")
+
+    # The comparer's own messages (port mismatches among them) are kept in the file but not in the API.
+    with open(path, errors="replace") as f:
+        text = f.read()
+    section = text.find("\nZ(")
+    if section < 0:
+        problems.append(f"{path}: no cross-reference section Z( to read the comparer's messages from")
+    for severity, message in XREF_MESSAGE.findall(text[section:] if section >= 0 else ""):
+        if severity == "E":
+            problems.append("cross-reference error: " + re.sub(r"\\(.)", r"\1", message))
+    for entry in lvs.each_log_entry():
+        if entry.severity == db.Severity.Error:
+            problems.append(f"extraction error: {entry.message}")
+
+    if status is None:
+        raise ValueError(f"{path}: the top circuit {top} is not in the cross-reference")
+    return status, problems
 
 
-def run(gds, cdl, top, run_dir):
-    for f in (gds, cdl):
-        if not os.path.isfile(f):
-            raise FileNotFoundError(f"{f}: no such file")
+# RUN
+
+def run(gds, cdl, top, run_dir, timeout=TIMEOUT):
+    for path in (gds, cdl):
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"{path}: no such file")
     os.makedirs(run_dir, exist_ok=True)
+
+    # Remove a database left by an earlier run in this folder, so it is never read as this run's.
+    database = database_path(gds, run_dir)
+    if os.path.exists(database):
+        os.remove(database)
+
     cmd = [sys.executable, deck(), f"--layout={gds}", f"--netlist={cdl}", "--run_mode=deep",
            f"--run_dir={run_dir}", f"--topcell={top}"]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    problems = []
+    try:
+        proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+        log = proc.stdout
+        if proc.returncode != 0:
+            problems.append(f"deck exited {proc.returncode}")
+    except subprocess.TimeoutExpired as error:
+        log = error.stdout or ""
+        if isinstance(log, bytes):
+            log = log.decode(errors="replace")
+        problems.append(f"deck gave no result within {timeout} s")
     with open(os.path.join(run_dir, "run_lvs.out"), "w") as f:
         f.write(log)
-    status, bad = read_lvsdb(os.path.join(run_dir, f"{top}.lvsdb"), top)
-    ok = status == "Match" and not bad and proc.returncode == 0
-    if status == "Match" and proc.returncode != 0:
-        bad.append(f"the deck exited {proc.returncode} on a matching database")
-    return Result(ok, status, bad, log)
+
+    problems += read_log(log)
+    try:
+        status, found = read_lvsdb(database, top)
+    except (OSError, ValueError) as error:
+        status, found = "no database", [str(error)]
+    problems += found
+    return Result(status == "Match" and not problems, status, problems, log)

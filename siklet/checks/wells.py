@@ -1,19 +1,3 @@
-"""Isolated-body check: each isolated p-well's taps sit on exactly the body net its recipe names.
-
-Inputs: a GDS, its top cell, and the recipe (siklet.spec.load) it was built from.
-Outputs: Result(ok, messages, found); each message names the well, the net found and the net expected.
-Parts:
-- connectivity, extracted with klayout.db's LayoutToNetlist on the flattened cell: ptap (Activ AND
-  pSD, outside NWell, off GatPoly), Cont, Metal1, Via1, Metal2, Via2, Metal3, named by the Metal3.text labels;
-- isolated p-well: nBuLay AND the holes of NWell; its taps are the ptaps that overlap it, its gates
-  the GatPoly AND Activ inside it;
-- a gate belongs to the array whose cell (named as the array) holds it.
-Invariants:
-- a check that can't run fails: a missing or unreadable file or a missing cell raises CheckError;
-- a well fails when it has no tap, a tap on an unlabelled net, taps on two nets, taps on a net
-  other than its array's nets.<group>.b, or gates of no isolated array;
-- every array with well: isolated in the recipe has its gates in such a well.
-"""
 import klayout.db as db
 
 from .. import kit
@@ -53,7 +37,12 @@ def _net_name(net):
 
 
 def check_isolated_bodies(gds_path, cell, recipe):
-    """Check every isolated p-well of `cell` against the body nets of the recipe's isolated arrays."""
+    """Check that each isolated array's body taps are tied to the body net its recipe names (SH in hold_switch).
+
+    A p-well here is nBuLay AND a hole of the NWell ring, and its taps and gates are those that overlap
+    it. Only the body's tie is checked, not how the well is built. An nBuLay drawn short of the ring
+    passes here, so the kit's DRC must judge the well itself.
+    """
     ly, top = read_cell(gds_path, cell)
     flat = ly.cell(ly.add_cell(f"{cell}__flat"))
     flat.copy_tree(top)
@@ -77,7 +66,7 @@ def check_isolated_bodies(gds_path, cell, recipe):
     isolated = {a.name: a for a in recipe.arrays if a.well == "isolated"}
     for n, w in enumerate(wells, 1):
         wr = db.Region(w)
-        wname = f"isolated p-well {n} at {box_um(w.bbox())}"
+        wname = f"p-well {n} at {box_um(w.bbox())}"
         wgates = gates.inside(wr)
         arrays_in = [name for name, bs in boxes.items() if any(not db.Region(g).inside(wr).is_empty()
                                                                 for g in gates_of(gates, bs))]
@@ -124,5 +113,6 @@ def check_isolated_bodies(gds_path, cell, recipe):
             if outside:
                 body = sorted({g['b'] for g in a.nets.values()})
                 messages.append(f"{name}: isolated in the recipe (body {', '.join(body)}), but {len(outside)} of its "
-                                f"{len(agates)} gates sit in no isolated p-well (nBuLay AND a hole of NWell)")
+                                f"{len(agates)} gates sit in no p-well over nBuLay inside an NWell ring, "
+                                "so their body tie can't be checked")
     return Result(not messages, messages, found)

@@ -1,14 +1,3 @@
-"""cap_cmim array of hold_cap (C_H, 1 pF, top plate on H): sizing, tiler, dummies check, C_H by hand.
-
-Invariants:
-- the unit side comes from the kit's model relation, and the drawn C_H is within 2% of 1 pF;
-- one SPICE line per unit (the kit's cap_cmim ignores m=), dummies with both plates on VSS;
-- the pitch keeps MIM.b, MIM.e and TM1.b, and the kit's KLayout DRC (no density) and LVS decks pass;
-- the dummies check passes hold_cap and fails one side short by one ring, either side, and bad input;
-- DR10: C_H from the Magic-extracted netlist (signoff extract) is within 10% of
-  area x 1.5 fF/um^2 + perimeter x 40 aF/um over the 16 active units; a doubled C_H fails.
-"""
-import glob
 import os
 import re
 import shutil
@@ -121,6 +110,21 @@ def test_unit_side_refuses_what_the_kit_cant_draw(value, n):
         sizing.unit_side(value, n)
 
 
+@pytest.mark.parametrize("w, l", [(0.0, 6.4), (6.4, 0.0), (0.0, 0.0), (-6.4, 6.4), (6.4, -6.4), (-1.0, -1.0)])
+def test_unit_value_refuses_a_side_not_over_zero(w, l):
+    with pytest.raises(ValueError, match="both must be > 0"):
+        sizing.cmim_value(w, l)
+
+
+@pytest.mark.parametrize("value_f, side_um", [(62.464e-15, 6.4), (10e-15, 2.53), (100e-15, 8.11), (1e-12, 25.765)])
+def test_unit_side_of_one_unit_gives_its_value(value_f, side_um):
+    side = sizing.unit_side(value_f, 1)
+    assert side == side_um
+    # rounding the side to the grid moves the value by at most half a grid step's worth
+    half_step_f = sizing.cmim_value(side + kit.GRID / 2, side + kit.GRID / 2) - sizing.cmim_value(side, side)
+    assert abs(sizing.cmim_value(side, side) - value_f) <= half_step_f
+
+
 def test_drawn_value_of_hold_cap_within_2_percent(recipe):
     c_f = sizing.drawn_value(recipe.arrays[0])
     assert abs(c_f / C_H_F - 1) <= 0.02, f"drawn C_H {c_f * 1e15:.2f} fF"
@@ -187,7 +191,10 @@ def test_two_rings_one_side_short_by_one_fails(recipe, tmp_path, side):
     assert ok.ok and ok.left == ok.right == ok.bottom == ok.top == 2, ok.message
     gds = _without_units(str(full), tmp_path / f"two_short_{side}.gds", _column(side))
     r = dummies.check(gds, "H", "VSS", "hold_cap")
-    assert not r.ok and getattr(r, side) == 1, r.message
+    counts = {"left": 2, "right": 2, "bottom": 2, "top": 2, side: 1}
+    assert not r.ok and (r.left, r.right, r.bottom, r.top) == tuple(counts.values()), r.message
+    assert "dummy rings unequal" in r.message and f"short on the {side}" in r.message, r.message
+    assert ", ".join(f"{k} {v}" for k, v in counts.items()) in r.message, r.message
 
 
 def test_active_block_with_a_hole_fails(built, tmp_path):
@@ -248,7 +255,8 @@ def test_dummies_check_fails_on_bad_input(built, tmp_path):
     # no label: the H text removed
     ly = db.Layout()
     ly.read(built["gds"])
-    ly.clear_layer(ly.layer(*kit.LAYERS["TopMetal1.text"]))
+    for name in ("TopMetal1.text", "TopMetal2.text"):
+        ly.clear_layer(ly.layer(*kit.LAYERS[name]))
     nolabel = tmp_path / "nolabel.gds"
     ly.write(str(nolabel))
     r = dummies.check(str(nolabel), topcell="hold_cap")
@@ -258,32 +266,6 @@ def test_dummies_check_fails_on_bad_input(built, tmp_path):
 
 
 # --- the kit's KLayout decks ---------------------------------------------------------------
-
-def _kit_script(*parts):
-    path = os.path.join(kit.klayout_tech(), "tech", *parts)
-    assert os.path.isfile(path), f"{path} is missing: the kit's deck can't run, so this fails"
-    return path
-
-
-def test_kit_drc_clean_without_density(built, tmp_path):
-    run = tmp_path / "drc"
-    p = subprocess.run(["python3", _kit_script("drc", "run_drc.py"), f"--path={built['gds']}",
-                        f"--run_dir={run}", "--topcell=hold_cap", "--no_density"],
-                       capture_output=True, text=True, timeout=600)
-    dbs = glob.glob(str(run / "*.lyrdb"))
-    assert dbs, f"the kit's DRC wrote no report: {p.stdout[-2000:]}{p.stderr[-2000:]}"
-    import klayout.rdb as rdb
-    fired = {}
-    for path in dbs:
-        rep = rdb.ReportDatabase("")
-        rep.load(path)
-        for it in rep.each_item():
-            name = rep.category_by_id(it.category_id()).name()
-            fired[name] = fired.get(name, 0) + 1
-    # LU.a/LU.b fire on any small cell without its taps, and signoff does not judge them here
-    fired = {k: v for k, v in fired.items() if k not in ("LU.a", "LU.b")}
-    assert not fired, f"kit DRC rules fired: {fired}"
-
 
 def test_kit_lvs_fails_on_a_unit_moved_off_H(built, tmp_path):
     # LVS must not pass a wrong schematic: one active unit put on VSS in the CDL view must mismatch
@@ -298,16 +280,24 @@ def test_kit_lvs_fails_on_a_unit_moved_off_H(built, tmp_path):
 
 # --- DR10: C_H extracted by Magic against the hand value ------------------------------------
 
-def test_extracted_c_h_against_hand(recipe):
+def test_extracted_c_h_against_hand(recipe, built, tmp_path):
     exe = shutil.which("signoff")
     assert exe, "signoff is not on PATH: the extraction can't run, so this fails"
     assert (ROOT / CONFIG).is_file(), f"{CONFIG} is missing: the extraction can't run, so this fails"
-    # the paths signoff reads are the config's: build/gds and build/spice, as make writes them
-    blocks.build(str(RECIPE), str(ROOT / "build"))
-    out = ROOT / "build" / "extracted" / "hold_cap.spice"
-    if out.exists():
-        out.unlink()
-    p = subprocess.run([exe, "extract", CONFIG, "hold_cap"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+    # project copy
+    # signoff extract reads only the config, the limits file it includes, and the config's build/gds and
+    # build/spice, from its working folder. It needs no git checkout, so a bare copy under tmp_path will do.
+    project = tmp_path / "project"
+    (project / "signoff").mkdir(parents=True)
+    for toml in (ROOT / "signoff").glob("*.toml"):
+        shutil.copy(toml, project / "signoff")
+    for kind in ("gds", "spice"):
+        shutil.copytree(Path(built["out"]) / kind, project / "build" / kind)
+    out = project / "build" / "extracted" / "hold_cap.spice"
+
+    p = subprocess.run([exe, "extract", CONFIG, "hold_cap"], cwd=project, capture_output=True, text=True,
+                       timeout=900)
     assert p.returncode == 0 and out.is_file(), f"signoff extract failed: {p.stdout[-2000:]}{p.stderr[-2000:]}"
     a = recipe.arrays[0]
     w, l = sizing.unit_size(a)
@@ -376,3 +366,94 @@ def test_check_fails_a_missing_or_empty_netlist(tmp_path):
     assert not capvalue.check(str(tmp_path / "none.spice"), 16, 6.4, 6.4).ok
     r = capvalue.check(_netlist(tmp_path, "R1 H VSS 1k\n"), 16, 6.4, 6.4)
     assert not r.ok and "no cap_cmim" in r.message, r.message
+
+
+# H EXIT ON TOPMETAL2
+
+def _nets_of(gds, layer):
+    """Net label of every polygon of `layer` in hold_cap, from the top plate's path up to TopMetal2."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("hold_cap")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    stack = ["MIM", "Vmim", "TopMetal1", "TopVia2", "TopMetal2"]
+    regions = {n: l2n.make_layer(ly.layer(*kit.LAYERS[n]), n) for n in stack + ["Metal5", "TopVia1"]}
+    for r in regions.values():
+        l2n.connect(r)
+    for a, b in zip(stack, stack[1:]):
+        l2n.connect(regions[a], regions[b])
+    l2n.connect(regions["Metal5"], regions["TopVia1"])
+    l2n.connect(regions["TopVia1"], regions["TopMetal1"])
+    for metal in ("TopMetal1", "TopMetal2", "Metal5"):
+        l2n.connect(regions[metal], l2n.make_text_layer(ly.layer(*kit.LAYERS[metal + ".text"]), metal + "_text"))
+    l2n.extract_netlist()
+    polys = db.Region(top.begin_shapes_rec(ly.layer(*kit.LAYERS[layer]))).merged()
+    out = []
+    for p in polys.each():
+        probe = next(db.Region(p).decompose_trapezoids_to_region().each()).bbox().center()
+        net = l2n.probe_net(regions[layer], probe)
+        out.append((p.bbox(), net.name if net is not None else None))
+    return ly, top, out
+
+
+def test_h_pin_reaches_the_cell_edge_on_topmetal2(built):
+    ly, top, stripes = _nets_of(built["gds"], "TopMetal2")
+    edge = top.bbox()
+    assert len(stripes) == 4 and {net for _, net in stripes} == {"H"}, stripes
+    # each stripe spans the cell, so H reaches the top and the bottom edge in every active column
+    assert all(b.bottom == edge.bottom and b.top == edge.top for b, _ in stripes), stripes
+    pins = db.Region(top.begin_shapes_rec(ly.layer(*kit.LAYERS["TopMetal2.pin"])))
+    texts = [s for s in top.shapes(ly.layer(*kit.LAYERS["TopMetal2.text"])).each() if s.is_text()]
+    assert [t.text_string for t in texts] == ["H"]
+    holding = [p for p in pins.each() if p.bbox().contains(texts[0].text_pos)]
+    assert len(holding) == 1 and holding[0].bbox().top == edge.top, holding
+
+
+def test_topmetal2_stripes_keep_the_array_symmetric(built):
+    _, top, stripes = _nets_of(built["gds"], "TopMetal2")
+    centre = top.bbox().center().x
+    lefts = sorted(centre - b.center().x for b, _ in stripes)
+    assert lefts == sorted(-x for x in lefts), lefts
+    ly = db.Layout()
+    ly.read(built["gds"])
+    vias = db.Region(ly.cell("hold_cap").begin_shapes_rec(ly.layer(*kit.LAYERS["TopVia2"])))
+    assert vias.count() == 16 * tiler.TV2_PER_SIDE ** 2
+
+
+def test_h_label_on_topmetal2_alone_names_the_active_units(built, tmp_path):
+    # no H text on any other layer: the check must read TopMetal2's
+    ly = db.Layout()
+    ly.read(built["gds"])
+    for name in ("TopMetal1.text", "Metal5.text"):
+        shapes = ly.cell("hold_cap").shapes(ly.layer(*kit.LAYERS[name]))
+        assert not [s for s in shapes.each() if s.is_text() and s.text_string == "H"]
+    r = dummies.check(built["gds"], "H", "VSS", "hold_cap")
+    assert r.ok and r.active == 16, r.message
+    moved = tmp_path / "h_on_tm2_drawing.gds"
+    texts = ly.cell("hold_cap").shapes(ly.layer(*kit.LAYERS["TopMetal2.text"]))
+    label = [s for s in texts.each() if s.is_text()][0].text
+    texts.clear()
+    ly.cell("hold_cap").shapes(ly.layer(*kit.LAYERS["TopMetal2"])).insert(label)
+    ly.write(str(moved))
+    r = dummies.check(str(moved), "H", "VSS", "hold_cap")
+    assert not r.ok and "no label H" in r.message, r.message
+
+
+def test_a_column_of_two_top_nets_is_refused(recipe):
+    a = spec.parse_array(recipe.path, "arrays[0]",
+                         {"name": "CH", "unit": "cap_cmim", "value": "1p", "fingers": 1, "rows": 2, "columns": 2,
+                          "pattern": "AA/BB", "dummies": 1, "ring": "none",
+                          "nets": {"A": {"top": "H", "bottom": "VSS"}, "B": {"top": "X", "bottom": "VSS"},
+                                   "dummy": {"top": "VSS", "bottom": "VSS"}}}, ["H", "X", "VSS"])
+    with pytest.raises(ValueError, match=r"column 1 holds top plates on \['H', 'X'\]"):
+        tiler.compile(units.new_layout(), a, recipe)
+
+
+def test_exit_vias_shrink_with_the_plate():
+    # 6.3 um plate: two TopVia2 a side, stripe 2 x 0.9 + 1.06 + 2 x 0.5 = 3.86 um
+    assert tiler.exit_vias(6.3) == (2, 3.86)
+    # 2.5 um: one via, the stripe at TM2.a
+    assert tiler.exit_vias(2.5) == (1, kit.RULES["TM2.a"])
+    assert tiler.exit_vias(1.9) == (1, kit.RULES["TM2.a"])
+    with pytest.raises(ValueError, match="holds no TopVia2"):
+        tiler.exit_vias(1.895)

@@ -1,16 +1,3 @@
-"""Tests of the ring check (siklet.checks.rings) and the isolated-body check (siklet.checks.wells).
-
-Cases:
-- hold_switch as built passes both checks; the ring kinds follow its recipe;
-- a ring's Activ cut open fails, for the body ring and for the guard ring separately;
-- a ring side without its contacts fails, and names the ring and the side;
-- a Cont gap of CONT_GAP_MAX_UM passes and one grid step more fails, on either of two sides;
-- a missing file, a garbled GDS and a missing cell raise CheckError;
-- the isolated body tied to VSS (tests/faults/hold_body_on_vss.patch, built in a copy) fails the
-  wells check; so do a well with no tap, a tap on an unlabelled net, taps on two nets, no isolated
-  well, and, with two wells, a wrong body net on either one.
-Every layout is built or edited under pytest's tmp_path; nothing is written into the work tree.
-"""
 import copy
 import os
 import shutil
@@ -341,7 +328,7 @@ def test_body_on_vss_fails_the_wells_check(tmp_path, recipe):
     assert check_rings(gds, CELL, expected_rings(recipe)).ok, "the fault must change the body net, not the rings"
     r = check_isolated_bodies(gds, CELL, recipe)
     assert not r.ok, "the wells check passed the body on VSS"
-    assert failing(r, "isolated p-well 1", "(M1)", "found VSS", "expected SH"), "\n".join(r.messages)
+    assert failing(r, "p-well 1 at", "(M1)", "found VSS", "expected SH"), "\n".join(r.messages)
 
 
 # --- the wells check's other failures ---------------------------------------------------------------
@@ -354,7 +341,7 @@ def test_well_with_no_tap_fails(clean_gds, recipe, tmp_path):
     def change(ly):
         cut(ly, "M1", ["Activ"], body_ring(ly).bbox())
     r = check_isolated_bodies(edit(clean_gds, tmp_path / "notap.gds", change), CELL, recipe)
-    assert not r.ok and failing(r, "isolated p-well 1", "no ptap", "expected SH"), "\n".join(r.messages)
+    assert not r.ok and failing(r, "p-well 1 at", "no ptap", "expected SH"), "\n".join(r.messages)
 
 
 def test_tap_on_an_unlabelled_net_fails(clean_gds, recipe, tmp_path):
@@ -364,7 +351,7 @@ def test_tap_on_an_unlabelled_net_fails(clean_gds, recipe, tmp_path):
         assert len(sh) == 1
         texts.erase(sh[0])
     r = check_isolated_bodies(edit(clean_gds, tmp_path / "nolabel.gds", change), CELL, recipe)
-    assert not r.ok and failing(r, "isolated p-well 1", "unlabelled", "expected SH"), "\n".join(r.messages)
+    assert not r.ok and failing(r, "p-well 1 at", "unlabelled", "expected SH"), "\n".join(r.messages)
 
 
 def split_body(ly, tie_net=None):
@@ -386,21 +373,22 @@ def split_body(ly, tie_net=None):
 
 def test_tap_half_on_no_net_fails(clean_gds, recipe, tmp_path):
     r = check_isolated_bodies(edit(clean_gds, tmp_path / "half.gds", split_body), CELL, recipe)
-    assert not r.ok and failing(r, "isolated p-well 1", "unlabelled", "SH"), "\n".join(r.messages)
+    assert not r.ok and failing(r, "p-well 1 at", "unlabelled", "SH"), "\n".join(r.messages)
 
 
 def test_taps_on_two_nets_fail(clean_gds, recipe, tmp_path):
     gds = edit(clean_gds, tmp_path / "two.gds", lambda ly: split_body(ly, "VB"))
     r = check_isolated_bodies(gds, CELL, recipe)
     assert not r.ok
-    assert failing(r, "isolated p-well 1", "2 nets", "SH", "VB", "expected SH"), "\n".join(r.messages)
+    assert failing(r, "p-well 1 at", "2 nets", "SH", "VB", "expected SH"), "\n".join(r.messages)
 
 
 def test_no_isolated_well_fails(clean_gds, recipe, tmp_path):
     def change(ly):
         ly.cell("M1").shapes(li(ly, "nBuLay")).clear()
     r = check_isolated_bodies(edit(clean_gds, tmp_path / "nonbl.gds", change), CELL, recipe)
-    assert not r.ok and failing(r, "M1: isolated in the recipe", "no isolated p-well"), "\n".join(r.messages)
+    assert not r.ok and failing(r, "M1: isolated in the recipe", "no p-well over nBuLay",
+                                "body tie can't be checked"), "\n".join(r.messages)
 
 
 def test_two_wells_pass(two_wells):
@@ -412,8 +400,8 @@ def test_two_wells_pass(two_wells):
     assert r.ok, "\n".join(r.messages)
 
 
-@pytest.mark.parametrize("array, wrong, well, found", [("M1", "VB", "isolated p-well 1", "SH"),
-                                                       ("M3", "SH", "isolated p-well 2", "VB")])
+@pytest.mark.parametrize("array, wrong, well, found", [("M1", "VB", "p-well 1 at", "SH"),
+                                                       ("M3", "SH", "p-well 2 at", "VB")])
 def test_wrong_body_net_names_its_well_in_either_order(two_wells, array, wrong, well, found):
     gds, rec = two_wells
     rec = copy.deepcopy(rec)
