@@ -1,8 +1,3 @@
-# Siklet: `make` builds every cell into build/; `make test` is what .ci/run calls.
-# Inputs: cells/*.yaml. Outputs: build/spice/CELL.spice, build/cdl/CELL.cdl, build/gds/CELL.gds.
-# The first run makes build/venv (over the system's site-packages, which carry klayout and PyYAML)
-# and installs siklet and pytest into it, so `make` and `make test` are the whole set-up.
-
 HOST_PYTHON ?= python3
 VENV    := build/venv
 PYTHON  ?= $(VENV)/bin/python
@@ -15,15 +10,18 @@ SHELL := bash
 
 .PHONY: all test pytest signoff clean
 
+# BUILD
 all: $(VENV)/.installed
 	$(PYTHON) -m siklet build --out build $(CELLS)
 
+# The venv sees the system's site-packages, which carry klayout and PyYAML.
 $(VENV)/.installed: pyproject.toml
 	[ -x $(VENV)/bin/python ] || $(HOST_PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --no-input --disable-pip-version-check -e ".[test]"
 	$(VENV)/bin/python -c 'import siklet, yaml, klayout.db, pytest'
 	touch $@
 
+# TESTS
 test: all pytest signoff
 
 # pytest's exit 5 (no test collected) fails like any other
@@ -31,7 +29,7 @@ pytest: all
 	$(PYTHON) -m pytest -q tests/cases || { rc=$$?; \
 	  if [ $$rc -eq 5 ]; then echo "make test: pytest collected no test" >&2; fi; exit $$rc; }
 
-# Only a last line of SIGNOFF PASS or SIGNOFF OPEN passes; FAIL (1), ERROR (2) or no verdict fails.
+# Only a last line of SIGNOFF PASS or SIGNOFF OPEN passes. FAIL (1), ERROR (2) or no verdict fails.
 signoff: all pytest
 	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; rc=$${PIPESTATUS[0]}; \

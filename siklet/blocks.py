@@ -1,13 +1,3 @@
-"""Blocks: a recipe's arrays composed into one cell, with its netlist and its pins.
-
-Floor plan:
-- the arrays in one row, left to right, SPACE apart;
-- below them a channel of Metal3 tracks, one per net that lands on a bottom edge; above them
-  one per net that lands on a top edge; each Metal2 stub runs on to its own track and drops a Via2;
-- each track is its net's pin (Metal3); a lone array's 'pin' ports take the pin directly.
-Outputs: build/spice/CELL.spice, build/cdl/CELL.cdl and build/gds/CELL.gds, written only when
-the whole cell built.
-"""
 import os
 import tempfile
 
@@ -16,7 +6,9 @@ import klayout.db as db
 from . import arrays, kit, netlist, spec, units
 from .route import rect, pin, via_stack
 
-SPACE = 2.2           # between arrays: NW.b1 (1.8) and NBL.d (2.2) for wells of different nets
+UMASK = os.umask(0o022)
+os.umask(UMASK)
+SPACE = 2.2           # between arrays, NBL.d (2.2) and NW.b1 (1.8) for wells of different nets
 TRACK_W = 0.40        # Metal3 track, wide enough for a Via2 pad
 TRACK_PITCH = 0.80
 CHANNEL_GAP = 0.60    # array edge to the first track
@@ -26,6 +18,8 @@ def compose(recipe):
     """Build the recipe's cell in a new layout; returns (layout, top cell, netlist views, notes)."""
     ly = units.new_layout()
     top = ly.create_cell(recipe.cell)
+
+    # ARRAYS IN ONE ROW
     built = []
     x = 0.0
     for a in recipe.arrays:
@@ -36,9 +30,9 @@ def compose(recipe):
         try:
             b = comp.compile(ly, a, recipe)
         except spec.SpecError:
-            raise
+            raise   # a SpecError is a ValueError too, and already names its key
         except ValueError as e:
-            # a description the tiler can't draw: name the array, as a bad key would be named
+            # a description the tiler can't draw names the array, as a bad key would be named
             raise spec.SpecError(recipe.path, f"arrays.{a.name}", str(e)) from None
         bb = b.cell.bbox()
         dx = x - bb.left * kit.DBU
@@ -51,9 +45,11 @@ def compose(recipe):
     y_bot, y_top = bbox.bottom * kit.DBU, bbox.top * kit.DBU
     x_left, x_right = bbox.left * kit.DBU, bbox.right * kit.DBU
 
+    # PINS
     lone = len(built) == 1 and all(p.edge == "pin" for p in built[0][1].ports)
     pinned = set()
     if lone:
+        # pins on the lone array's own shapes
         _, b, dx, _, _ = built[0]
         for p in b.ports:
             x1, y1, x2, y2 = p.box
@@ -62,6 +58,7 @@ def compose(recipe):
             pin(top, p.net, p.metal, x1 + dx, y1, x2 + dx, y2)
             pinned.add(p.net)
     else:
+        # one Metal3 track per net below and above the row, each the net's pin
         for edge in ("bottom", "top"):
             nets = []
             for a, b, dx, _, _ in built:
@@ -84,6 +81,8 @@ def compose(recipe):
     if missing:
         raise spec.SpecError(recipe.path, "pins", f"no array lands on {', '.join(missing)}",
                              "pins that some array's nets name")
+
+    # NETLIST VIEWS
     devices = [line for _, b, _, _, _ in built for line in b.devices]
     views = {"spice": netlist.subckt(recipe.cell, recipe.pins, devices, recipe.path),
              "cdl": netlist.cdl(recipe.cell, recipe.pins, devices, recipe.path)}
@@ -100,11 +99,13 @@ def build(path, out):
                "gds": os.path.join(out, "gds", recipe.cell + ".gds")}
     tmps = {}
     try:
-        # every view to a temporary name first, then all moved into place together
+        # Write every view to a temporary name and move them into place together, so that a
+        # failed build leaves no partial set of views.
         for kind, dest in targets.items():
             os.makedirs(os.path.dirname(dest), exist_ok=True)
             fd, tmp = tempfile.mkstemp(dir=os.path.dirname(dest), suffix=".tmp")
             os.close(fd)
+            os.chmod(tmp, 0o666 & ~UMASK)   # mkstemp makes 0600
             tmps[kind] = tmp
             if kind == "gds":
                 opt = db.SaveLayoutOptions()

@@ -1,8 +1,3 @@
-"""siklet build [--out DIR] RECIPE...: each recipe to DIR/spice/CELL.spice and DIR/gds/CELL.gds.
-
-A recipe that fails prints its error (file, key, allowed values) and writes nothing; the other
-recipes still build, and the exit status is 1 if any failed.
-"""
 import argparse
 import sys
 
@@ -17,6 +12,8 @@ def main(argv=None):
     b.add_argument("--out", default="build")
     b.add_argument("recipes", nargs="+")
     args = ap.parse_args(argv)
+
+    # a failed recipe writes nothing, and the others still build
     failed = 0
     for path in args.recipes:
         try:

@@ -1,14 +1,13 @@
-# Rule values are the kit's layout rules (SG13G2 Layout Rules, sections 5 and 6), keyed by rule name.
 import os
 
 KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
 
-# Drawing grid of the kit, in um.
+# DRAWING GRID AND DATABASE UNIT, um
 GRID = 0.005
 DBU = 0.001
 
-# (layer, datatype) by the kit's layer names.
+# LAYERS
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -50,7 +49,8 @@ LAYERS = {
     "TopMetal2.text": (134, 25),
 }
 
-# Rule values in um, keyed by the kit's rule name.
+# RULES
+# Values in um from the SG13G2 Layout Rules, sections 5 and 6, keyed by the kit's rule name.
 RULES = {
     "Act.a": 0.15,   # Activ width
     "Act.b": 0.21,   # Activ space
@@ -105,17 +105,19 @@ RULES = {
     "TM2.b": 2.00,   # TopMetal2 space
 }
 
-# Isolated p-well ring, drawn as the kit's isolbox PCell draws it (wellwidth 1.05u).
+# ISOLATED P-WELL
+# The ring is drawn as the kit's isolbox PCell draws it (wellwidth 1.05u).
 ISO_RING_WIDTH = 1.05       # NWell ring width
 ISO_NBL_INSET = 0.40        # nBuLay edge inside the ring's outer edge
 ISO_TAP_INSET = 0.24        # ring tap Activ inside each ring edge
-ISO_BODY_TO_NWELL = 0.60    # body tie to the ring: nmosi.b (1.24) less the nBuLay overlap (0.65); nmosi.c 0.39
+ISO_BODY_TO_NWELL = 0.60    # body tie to the ring, nmosi.b (1.24) less the nBuLay overlap (0.65), nmosi.c 0.39
 
-# cap_cmim as the kit's model computes it: CJ per area and CJSW per perimeter.
+# CAP_CMIM MODEL
+# Capacitance per area (CJ) and per perimeter (CJSW), as the kit's model computes it.
 CMIM_CA_F_PER_UM2 = 1.5e-15   # cornerCAP.lib cap_carea, typical
 CMIM_CP_F_PER_UM = 40e-18     # capacitors_mod.lib cmim_core CJSW
 
-# Kit minima by device, um.
+# DEVICE MINIMA
 MIN_SIZE = {
     "sg13_lv_nmos": {"w": 0.15, "l": 0.13},
     "sg13_lv_pmos": {"w": 0.15, "l": 0.13},
@@ -123,6 +125,8 @@ MIN_SIZE = {
     "rppd": {"w": 0.5, "l": 0.5},
 }
 
+
+# KIT PATHS
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")

@@ -1,14 +1,14 @@
 import os
 
-# The SPICE view keeps X lines, because the kit's ngspice models define its devices as subcircuits.
-# The kit's KLayout LVS deck takes such a line for an undefined subcircuit, so the CDL view writes
-# each device as its M, C or R element.
+# The kit's ngspice models define every device as a subcircuit, so the SPICE view keeps X lines.
+# The kit's KLayout LVS deck reads such a line as a call of an undefined subcircuit, so the CDL view
+# writes each device as its M, C or R element.
 CDL_ELEMENT = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C", "rppd": "R"}
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 2}
 
 
 def subckt(cell, pins, devices, source):
-    # the recipe's file name only, so that no emitted file carries a folder of the machine
+    # Name the recipe's file only, so that no emitted file carries a folder of this machine.
     lines = [f"* {cell}: written by siklet.netlist from {os.path.basename(str(source))}; do not edit",
              f".subckt {cell} {' '.join(pins)}"]
     lines += devices

@@ -1,23 +1,11 @@
-"""Guard rings and isolated wells, drawn around a box of the cell.
-
-Parts:
-- tap_ring(): a closed ptap or ntap ring: Activ, pSD (ptap) or NWell (ntap), a Cont row along
-  every side, and a closed Metal1 ring over it;
-- isolated_well(): an isolated p-well as the kit's isolbox PCell draws one: an NWell ring with an
-  ntap ring in it, nBuLay under all of it, and a ptap ring inside on the body net.
-Inputs: the inner box (um) that the ring must clear, and the kind.
-Outputs: Ring with the outer box it occupies (implant and well included) and its Metal1 centre line.
-Invariants: every ring is closed; every side carries contacts; rings clear the inner box by the
-kit's spacing rules named below.
-"""
 import dataclasses
 
 from . import kit
 from .route import rect, ring, contacts_in
 
-TAP_W = 0.30          # Activ ring width: one Cont (0.16) plus Cnt.c (0.07) on each side
+TAP_W = 0.30          # Activ ring width, one Cont (0.16) plus Cnt.c (0.07) on each side
 PSD_ENC = 0.03        # pSD.c1
-NW_ENC_TAP = 0.24     # NW.e: NWell enclosure of an NWell tie
+NW_ENC_TAP = 0.24     # NW.e, NWell enclosure of an NWell tie
 
 
 @dataclasses.dataclass
@@ -41,7 +29,7 @@ def _contact_sides(cell, a, w):
     n = 0
     n += contacts_in(cell, x1, y1, x2, y1 + w)                 # bottom
     n += contacts_in(cell, x1, y2 - w, x2, y2)                 # top
-    g = kit.RULES["Cnt.b"] - kit.RULES["Cnt.c"]   # clears the corner rows by Cnt.b
+    g = kit.RULES["Cnt.b"] - kit.RULES["Cnt.c"]   # clear of the corner rows by Cnt.b
     n += contacts_in(cell, x1, y1 + w + g, x1 + w, y2 - w - g)  # left, between the corners
     n += contacts_in(cell, x2 - w, y1 + w + g, x2, y2 - w - g)  # right
     return n
@@ -66,12 +54,10 @@ def tap_ring(cell, inner, kind, net, gap):
 
 
 def isolated_well(cell, inner, body_net, iso_net, body_gap):
-    """An isolated p-well around `inner`: ptap body ring on body_net, NWell ring on iso_net, nBuLay.
-
-    Returns (body Ring, isolation Ring).
-    """
+    """An isolated p-well as the kit's isolbox draws it; returns (body Ring, isolation Ring)."""
     body = tap_ring(cell, inner, "ptap", body_net, body_gap)
-    # nmosi.b: nBuLay reaches 1.24 past the body tie, and only ISO_NBL_OVERLAP past the ring's inner edge
+    # nmosi.b wants nBuLay 1.24 past the body tie, and the nBuLay reaches only 0.65 past the
+    # ring's inner edge (ISO_RING_WIDTH less ISO_NBL_INSET), so the NWell ring starts ISO_BODY_TO_NWELL out.
     nw_in = grow(body.activ, kit.ISO_BODY_TO_NWELL)
     nw = grow(nw_in, kit.ISO_RING_WIDTH)
     ring(cell, "NWell", nw, kit.ISO_RING_WIDTH)
@@ -86,7 +72,7 @@ def isolated_well(cell, inner, body_net, iso_net, body_gap):
 
 
 def well_around(cell, inner, body_net, gap):
-    """An NWell around `inner` with an ntap body ring inside it on body_net (a PMOS body)."""
+    """An NWell around `inner` with an ntap body ring on body_net, for a PMOS."""
     r = tap_ring(cell, inner, "ntap", body_net, gap)
-    rect(cell, "NWell", *r.outer)   # fill the well: the ring's NWell alone would leave a hole
+    rect(cell, "NWell", *r.outer)   # the ring's own NWell would leave a hole
     return r

@@ -55,7 +55,7 @@ def _fill(cell, name, x1, y1, x2, y2, size, space):
     ny = int(math.floor((y2 - y1 - size) / pitch + 1e-9)) + 1
     if nx < 1 or ny < 1:
         raise ValueError(f"no room for one {name} in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
-    # centre the array in the box; snap the origin once so the pitch stays exact
+    # Centre the array in the box and snap its origin once, so that the pitch stays exact.
     x0 = kit.snap(x1 + (x2 - x1 - (nx * size + (nx - 1) * space)) / 2)
     y0 = kit.snap(y1 + (y2 - y1 - (ny * size + (ny - 1) * space)) / 2)
     for i in range(nx):
@@ -67,11 +67,9 @@ def _fill(cell, name, x1, y1, x2, y2, size, space):
 
 
 def via_stack(cell, x, y, bottom, top, w=None, h=None, extend="both"):
-    """Vias from metal `bottom` up to metal `top` centred at (x, y), each metal padded to its area.
-
-    extend: where a pad grows to meet the metal's minimum area: 'both', 'down' or 'up'
-    (the side a stub leaves from, so the pad stays clear of its neighbours on the other).
-    """
+    """Vias from metal `bottom` up to metal `top` centred at (x, y), each metal padded to its area."""
+    # A pad short of its minimum area grows 'both' ways, 'down' or 'up'. Grow it towards the side
+    # a stub leaves from, so that it stays clear of its neighbours on the other.
     if extend not in ("both", "down", "up"):
         raise ValueError(f"via_stack extend={extend!r}: use 'both', 'down' or 'up'")
     i0, i1 = METALS.index(bottom), METALS.index(top)

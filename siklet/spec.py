@@ -1,22 +1,15 @@
-"""YAML descriptions: a cell recipe and its arrays, read and validated.
-
-Inputs: cells/CELL.yaml, a recipe with `cell`, `pins` and a list of `arrays`.
-Outputs: Recipe and Array objects whose values are checked against the kit.
-Invariants:
-- every error names the file, the key and what is allowed;
-- an unknown key is an error, so a misspelt key never falls back to a default;
-- sizes are in um, and no size is under the kit's minimum.
-"""
 import dataclasses
+import math
 import re
 
 import yaml
 
 from . import kit
+from .sizing import capacitor as sizing
 
 
 class SpecError(ValueError):
-    """A description that Siklet can't build: names the file, the key and what is allowed."""
+    """A recipe that can't be built, named by file and key, with what is allowed."""
 
     def __init__(self, path, key, problem, allowed=None):
         self.path, self.key, self.problem, self.allowed = str(path), key, problem, allowed
@@ -26,6 +19,7 @@ class SpecError(ValueError):
         super().__init__(msg)
 
 
+# ALLOWED VALUES
 RINGS = ("none", "ptap", "ntap")
 WELLS = {
     "sg13_lv_nmos": ("substrate", "isolated"),
@@ -46,6 +40,24 @@ RECIPE_KEYS = {"cell": True, "about": False, "pins": True, "arrays": True}
 ARRAY_KEYS = {"name": True, "unit": True, "w": False, "l": False, "value": False, "fingers": True,
               "rows": False, "columns": False, "pattern": True, "dummies": True, "ring": True,
               "ring_net": False, "well": False, "iso_net": False, "nets": True}
+
+# UPPER BOUNDS
+# MOS and rppd maxima are the kit PCells' own limits (nmos_maxW, pmos_maxL, rppd_maxW and so on in
+# sg13g2_tech.json). A cap_cmim side of 75 um keeps any w x l within MIM.g (5625 um^2 per device).
+MAX_SIZE = {
+    "sg13_lv_nmos": {"w": 10.0, "l": 10.0},
+    "sg13_lv_pmos": {"w": 10.0, "l": 10.0},
+    "cap_cmim": {"w": math.sqrt(sizing.MIM_MAX_AREA_UM2), "l": math.sqrt(sizing.MIM_MAX_AREA_UM2)},
+    "rppd": {"w": 1000.0, "l": 1000.0},
+}
+
+# Rows, columns, fingers and dummies stop at 64 so that a build stays short. A 64 x 64 cap_cmim
+# array builds in about a second, and kit DRC and LVS time grows with the unit count.
+MAX_COUNT = 64
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"\s*([0-9.eE+-]+)\s*([fpnum]?)\s*")
+YAML_INF = re.compile(r"[-+]?\.inf", re.IGNORECASE)
 
 
 @dataclasses.dataclass
@@ -79,25 +91,95 @@ class Recipe:
     arrays: list
 
 
-def load(path):
-    """Read and validate a recipe; raise SpecError naming the file and the key."""
+# NUMBERS AS WRITTEN
+# Messages quote a number as the recipe spelt it (.nan, 1.0e+400, 0x10), so the loader keeps the
+# scalar text next to each int and float. _int() and _num() hand back plain int and float.
+
+class _Float(float):
+    written = ""
+
+
+class _Int(int):
+    written = ""
+
+
+class _Loader(yaml.SafeLoader):
+    pass
+
+
+def _keep_written(kind, construct):
+    def make(loader, node):
+        v = kind(construct(loader, node))
+        v.written = node.value
+        return v
+    return make
+
+
+_Loader.add_constructor("tag:yaml.org,2002:float", _keep_written(_Float, yaml.SafeLoader.construct_yaml_float))
+_Loader.add_constructor("tag:yaml.org,2002:int", _keep_written(_Int, yaml.SafeLoader.construct_yaml_int))
+
+
+def _shown(v):
+    """A value for a message, as the recipe wrote it where that is known."""
+    if getattr(v, "written", ""):
+        return v.written
+    if v is None:
+        return "(empty)"
+    if isinstance(v, str):
+        return repr(v)
+    if isinstance(v, list):
+        return "a list"
+    if isinstance(v, dict):
+        return "a mapping"
     try:
-        with open(path) as f:
-            text = f.read()
+        return yaml.safe_dump(v).removesuffix("...\n").strip()
+    except yaml.YAMLError:
+        return repr(v)
+
+
+# READING
+def load(path):
+    """Read and check a recipe; raise SpecError naming the file and the key."""
+    try:
+        with open(path, "rb") as f:
+            raw = f.read()
     except OSError as e:
         raise SpecError(path, "(file)", f"can't be read: {e.strerror}") from None
+
+    # text only
+    # Control characters are looked for ahead of the first byte that is not UTF-8, so that a binary
+    # file is reported by its first foreign byte.
     try:
-        data = yaml.safe_load(text)
+        text, stop = raw.decode("utf-8"), None
+    except UnicodeDecodeError as e:
+        text, stop = raw[:e.start].decode("utf-8"), e.start
+    bad = yaml.reader.Reader.NON_PRINTABLE.search(text)
+    if bad:
+        line = text.count("\n", 0, bad.start()) + 1
+        offset = len(text[:bad.start()].encode("utf-8"))
+        raise SpecError(path, f"line {line}", f"holds U+{ord(bad.group()):04X} at byte {offset}, "
+                        "so the file is not text", "a YAML recipe in UTF-8")
+    if stop is not None:
+        line = raw.count(b"\n", 0, stop) + 1
+        raise SpecError(path, f"line {line}", f"holds byte 0x{raw[stop]:02x} at byte {stop}, "
+                        "so the file is not UTF-8 text", "a YAML recipe in UTF-8")
+
+    try:
+        data = yaml.load(text, Loader=_Loader)
     except yaml.YAMLError as e:
         mark = getattr(e, "problem_mark", None)
         where = f"line {mark.line + 1}" if mark else "(file)"
         raise SpecError(path, where, f"is not valid YAML: {getattr(e, 'problem', e)}") from None
+    if data is None:
+        raise SpecError(path, "(file)", "is empty", "a mapping with cell, pins and arrays")
     return parse(path, data)
 
 
+# CHECKS
 def _keys(path, where, data, keys):
     if not isinstance(data, dict):
-        raise SpecError(path, where, f"must be a mapping, not {type(data).__name__}")
+        what = type(data).__name__ if isinstance(data, (list, dict)) else f"the value {_shown(data)}"
+        raise SpecError(path, where or "(file)", f"must be a mapping, not {what}")
     for k in data:
         if k not in keys:
             raise SpecError(path, f"{where}.{k}" if where else k, "is not a known key",
@@ -109,46 +191,72 @@ def _keys(path, where, data, keys):
 
 def _name(path, key, v):
     if not isinstance(v, str) or not NAME.match(v):
-        raise SpecError(path, key, f"{v!r} is not a name", "a letter, then letters, digits or _")
+        raise SpecError(path, key, f"{_shown(v)} is not a name", "a letter, then letters, digits or _")
     return v
 
 
-def _int(path, key, v, lo):
+def _int(path, key, v, lo, hi):
+    allowed = f"a whole number from {lo} to {hi}"
     if isinstance(v, bool) or not isinstance(v, int):
-        raise SpecError(path, key, f"{v!r} is not a whole number", f"an integer >= {lo}")
+        raise SpecError(path, key, f"{_shown(v)} is not a whole number", allowed)
     if v < lo:
-        raise SpecError(path, key, f"{v} is under {lo}", f"an integer >= {lo}")
-    return v
+        raise SpecError(path, key, f"{_shown(v)} is under {lo}", allowed)
+    if v > hi:
+        raise SpecError(path, key, f"{_shown(v)} is over {hi}", allowed)
+    return int(v)
 
 
-def _num(path, key, v):
+def _num(path, key, v, si_scale, allowed):
+    """A finite number from v. A string with an SI suffix is scaled by its suffix, then by si_scale."""
+    if v is None:
+        raise SpecError(path, key, "is empty", allowed)
     if isinstance(v, str):
-        v = _si(path, key, v)
-    if isinstance(v, bool) or not isinstance(v, (int, float)):
-        raise SpecError(path, key, f"{v!r} is not a number", "a number in um (or with an SI suffix)")
-    return float(v)
+        m = NUMBER.fullmatch(v)
+        try:
+            x = float(m.group(1))
+        except (AttributeError, ValueError):
+            raise SpecError(path, key, f"{v!r} is not a number", allowed) from None
+        if m.group(2):
+            x *= _SI[m.group(2)] * si_scale
+    elif isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise SpecError(path, key, f"{_shown(v)} is not a number", allowed)
+    else:
+        try:
+            x = float(v)
+        except OverflowError:
+            x = math.inf
+
+    # NaN, infinity, and a number too large for a float
+    if math.isnan(x):
+        raise SpecError(path, key, f"{_shown(v)} is not a number", allowed)
+    if math.isinf(x):
+        spelt_inf = isinstance(v, float) and YAML_INF.fullmatch(_shown(v))
+        raise SpecError(path, key, f"{_shown(v)} {'is infinite' if spelt_inf else 'overflows to infinity'}", allowed)
+    return x
 
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+def _farads(x, rounding):
+    """x in F with a suffix, to 4 significant digits rounded by rounding (math.floor or math.ceil)."""
+    for scale, suffix in ((1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+        if x >= scale:
+            break
+    mantissa = x / scale
+    step = 10.0 ** (math.floor(math.log10(mantissa)) - 3)
+    return f"{rounding(mantissa / step) * step:.6g}{suffix}"
 
 
-def _si(path, key, s):
-    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([fpnum]?)\s*", s)
-    try:
-        return float(m.group(1)) * _SI.get(m.group(2), 1.0)
-    except (AttributeError, ValueError):
-        raise SpecError(path, key, f"{s!r} is not a number", "a number, optionally with f p n u m") from None
-
-
+# RECIPE
 def parse(path, data):
     _keys(path, "", data, RECIPE_KEYS)
     cell = _name(path, "cell", data["cell"])
+
     pins = data["pins"]
     if not isinstance(pins, list) or not pins:
         raise SpecError(path, "pins", "must be a non-empty list of net names")
     pins = [_name(path, f"pins[{i}]", p) for i, p in enumerate(pins)]
     if len(set(pins)) != len(pins):
         raise SpecError(path, "pins", "names a pin twice", "each pin once")
+
     arrays = data["arrays"]
     if not isinstance(arrays, list) or not arrays:
         raise SpecError(path, "arrays", "must be a non-empty list of array descriptions")
@@ -159,41 +267,58 @@ def parse(path, data):
     return Recipe(str(path), cell, str(data.get("about", "")), pins, out)
 
 
+# ARRAY
 def parse_array(path, where, a, pins):
     _keys(path, where, a, ARRAY_KEYS)
     k = lambda key: f"{where}.{key}"  # noqa: E731
     name = _name(path, k("name"), a["name"])
     unit = a["unit"]
     if unit not in kit.DEVICES:
-        raise SpecError(path, k("unit"), f"{unit!r} is not a unit device of {kit.KIT}", ", ".join(kit.DEVICES))
-    mins = kit.MIN_SIZE[unit]
+        raise SpecError(path, k("unit"), f"{_shown(unit)} is not a unit device of {kit.KIT}",
+                        ", ".join(kit.DEVICES))
+
+    # unit size
+    # A plain number is in um. With a suffix it is in metres, so 0.15u is 0.15 um.
     size = {}
     for d in ("w", "l"):
-        if d in a:
-            v = _num(path, k(d), a[d])
-            if isinstance(a[d], str):   # '0.15u' is in metres; a plain number is in um
-                v = v * 1e6
-            v = round(v, 6)
-            if v < mins[d] - 1e-9:
-                raise SpecError(path, k(d), f"{v} um is under the kit's minimum for {unit}",
-                                f">= {mins[d]} um")
-            if abs(kit.snap(v) - v) > 1e-9:
-                raise SpecError(path, k(d), f"{v} um is off the {kit.GRID} um grid", f"a multiple of {kit.GRID} um")
-            size[d] = v
-    value = _num(path, k("value"), a["value"]) if "value" in a else 0.0
+        if d not in a:
+            continue
+        raw = a[d]
+        v = round(_num(path, k(d), raw, 1e6, "a number in um, or in m with f p n u m (0.15u)"), 6)
+        said = f"{raw!r} ({v:g} um)" if isinstance(raw, str) and NUMBER.fullmatch(raw).group(2) else _shown(raw)
+        lo, hi = kit.MIN_SIZE[unit][d], MAX_SIZE[unit][d]
+        if v < lo - 1e-9:
+            raise SpecError(path, k(d), f"{said} is under the kit's minimum for {unit}", f">= {lo} um")
+        if v > hi + 1e-9:
+            raise SpecError(path, k(d), f"{said} is over the kit's maximum for {unit}", f"<= {hi:g} um")
+        if abs(kit.snap(v) - v) > 1e-9:
+            raise SpecError(path, k(d), f"{said} is off the {kit.GRID} um grid", f"a multiple of {kit.GRID} um")
+        size[d] = v
+
+    # value
+    value = 0.0
+    if "value" in a:
+        value = _num(path, k("value"), a["value"], 1.0, "a capacitance in F, or with f p n u m (1p)")
+        if value <= 0:
+            raise SpecError(path, k("value"), f"{_shown(a['value'])} is not above zero",
+                            "a capacitance above zero, in F or with f p n u m (1p)")
     if unit == "cap_cmim":
-        if not value and len(size) < 2:
+        if "value" not in a and len(size) < 2:
             raise SpecError(path, k("value"), "is missing", "a cap_cmim array needs value, or both w and l")
     elif len(size) < 2:
         raise SpecError(path, k("w" if "w" not in size else "l"), "is missing", "a value in um")
-    fingers = _int(path, k("fingers"), a["fingers"], 1)
+
+    # counts
+    fingers = _int(path, k("fingers"), a["fingers"], 1, MAX_COUNT)
     if unit == "cap_cmim" and fingers != 1:
         raise SpecError(path, k("fingers"), f"{fingers} fingers for a cap_cmim", "1")
-    rows = _int(path, k("rows"), a.get("rows", 1), 1)
-    cols = _int(path, k("columns"), a.get("columns", 1), 1)
+    rows = _int(path, k("rows"), a.get("rows", 1), 1, MAX_COUNT)
+    cols = _int(path, k("columns"), a.get("columns", 1), 1, MAX_COUNT)
+
+    # pattern
     pat = a["pattern"]
     if not isinstance(pat, str) or not PATTERN.match(pat):
-        raise SpecError(path, k("pattern"), f"{pat!r} is not a pattern",
+        raise SpecError(path, k("pattern"), f"{_shown(pat)} is not a pattern",
                         "capital letters, one per unit, rows split by / (ABBA, AB/BA), or one letter for all")
     if len(pat) == 1:
         pattern = [pat * cols] * rows
@@ -202,27 +327,48 @@ def parse_array(path, where, a, pins):
         if len(pattern) != rows or any(len(r) != cols for r in pattern):
             raise SpecError(path, k("pattern"), f"{pat!r} is not {rows} rows of {cols} units",
                             "one letter per unit, rows split by /")
-    dummies = _int(path, k("dummies"), a["dummies"], 0)
+
+    # value the units of group A can reach
+    # The check runs the sizing's own solver, so spec and tiler agree on every value at the edges.
+    units_a = sum(row.count("A") for row in pattern)
+    if unit == "cap_cmim" and len(size) < 2 and units_a:
+        try:
+            sizing.unit_side(value, units_a)
+        except ValueError:
+            side_lo, side_hi = kit.MIN_SIZE[unit]["w"], MAX_SIZE[unit]["w"]
+            lo = units_a * sizing.cmim_value(side_lo, side_lo)
+            hi = units_a * sizing.cmim_value(side_hi, side_hi)
+            raise SpecError(path, k("value"),
+                            f"{_shown(a['value'])} is {'under' if value < lo else 'over'} what "
+                            f"{units_a} units of group A can reach",
+                            f"{_farads(lo, math.ceil)} to {_farads(hi, math.floor)}, a unit side from "
+                            f"{side_lo} um (MIM.a) to {side_hi:g} um (MIM.g)") from None
+
+    dummies = _int(path, k("dummies"), a["dummies"], 0, MAX_COUNT)
+
+    # ring and well
     ring = a["ring"]
     if ring not in RINGS:
-        raise SpecError(path, k("ring"), f"{ring!r} is not a ring kind", ", ".join(RINGS))
+        raise SpecError(path, k("ring"), f"{_shown(ring)} is not a ring kind", ", ".join(RINGS))
     ring_net = a.get("ring_net", "")
     if ring != "none":
         if not ring_net:
             raise SpecError(path, k("ring_net"), "is missing", f"a net of pins ({', '.join(pins)})")
         if ring_net not in pins:
-            raise SpecError(path, k("ring_net"), f"{ring_net!r} is not a pin", ", ".join(pins))
+            raise SpecError(path, k("ring_net"), f"{_shown(ring_net)} is not a pin", ", ".join(pins))
     wells = WELLS[unit]
     well = a.get("well", wells[0])
     if well not in wells:
-        raise SpecError(path, k("well"), f"{well!r} is not a well for {unit}", ", ".join(wells))
+        raise SpecError(path, k("well"), f"{_shown(well)} is not a well for {unit}", ", ".join(wells))
     iso_net = a.get("iso_net", "")
     if well == "isolated":
         if iso_net not in pins:
-            raise SpecError(path, k("iso_net"), f"{iso_net!r} is not a pin",
+            raise SpecError(path, k("iso_net"), f"{_shown(iso_net)} is not a pin",
                             "the pin that biases the isolating n-well ring: " + ", ".join(pins))
     elif iso_net:
         raise SpecError(path, k("iso_net"), "is set, but the well is not isolated", "well: isolated")
+
+    # nets
     nets = a["nets"]
     groups = sorted(set("".join(pattern)))
     _keys(path, k("nets"), nets, {g: True for g in groups} | ({"dummy": dummies > 0} if dummies else {}))
@@ -231,6 +377,7 @@ def parse_array(path, where, a, pins):
         _keys(path, k(f"nets.{g}"), tn, {t: True for t in terms})
         for t, n in tn.items():
             if n not in pins:
-                raise SpecError(path, k(f"nets.{g}.{t}"), f"{n!r} is not a pin", ", ".join(pins))
+                raise SpecError(path, k(f"nets.{g}.{t}"), f"{_shown(n)} is not a pin", ", ".join(pins))
+
     return Array(name, unit, size.get("w", 0.0), size.get("l", 0.0), value, fingers, rows, cols,
                  pattern, dummies, ring, ring_net, well, iso_net, nets)

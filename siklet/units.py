@@ -1,11 +1,3 @@
-"""Unit devices: the kit's SG13_dev PCells placed through KLayout, with Siklet's own terminals.
-
-Parts:
-- mos(): one sg13_lv_nmos or sg13_lv_pmos finger from the PCell, a gate contact above the channel,
-  and Via1 pads on source and drain, so the tiler routes S, D on Metal2 and G on Metal1;
-- cmim(): one cap_cmim from the PCell (MIM, Metal5 bottom plate, TopVia1 and TopMetal1 top plate).
-Outputs: a static cell and a dict of terminal points in um, in the unit's own frame.
-"""
 import os
 import sys
 
@@ -14,6 +6,7 @@ import klayout.db as db
 from . import kit
 from .route import rect, via_stack
 
+# PCELLS
 _LIB = None
 
 
@@ -56,8 +49,9 @@ def pcell(ly, name, params):
     return ly.cell(ci)
 
 
-# Gate contact geometry above a 1-finger PCell device (um, unit frame).
-# The PCell puts Activ at y 0..w' (w' >= 0.3), the gate at x 0.37..0.37+l.
+# MOS UNIT
+# The gate contact sits above a 1-finger PCell device, in the unit's frame (um). The PCell puts
+# Activ at y 0..w' (w' >= 0.3) and the gate at x 0.37..0.37+l.
 SD_PAD = 0.29          # Metal1 and Metal2 square under Via1 on S and D
 GATE_PAD_GAP = 0.18    # M1.b between the S/D pads and the gate pad
 
@@ -73,7 +67,7 @@ def mos(ly, device, w, l, name):
     a_top = act.top * kit.DBU
     gx1, gx2 = poly.left * kit.DBU, poly.right * kit.DBU
     gxc = (gx1 + gx2) / 2
-    # S and D: the PCell's contacts sit 0.07 from the Activ ends
+    # S and D, where the PCell's contacts sit 0.07 from the Activ ends
     m1 = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["Metal1"]))).merged()
     boxes = sorted((p.bbox() for p in m1.each()), key=lambda b: b.left)
     sx = (boxes[0].left + boxes[0].right) / 2 * kit.DBU
@@ -82,7 +76,7 @@ def mos(ly, device, w, l, name):
     pad_h = max(SD_PAD, a_top + 0.02)
     for x in (sx, dx):
         via_stack(cell, x, yc, "Metal1", "Metal2", w=SD_PAD, h=pad_h, extend="down")
-    # gate: poly neck up, poly pad with one contact, Metal1 pad
+    # gate neck, poly pad with one contact, Metal1 pad
     sd_top = yc + pad_h / 2
     m1_y1 = kit.snap(sd_top + GATE_PAD_GAP)
     c_y1 = kit.snap(m1_y1 + 0.09)
@@ -98,6 +92,8 @@ def mos(ly, device, w, l, name):
              "x1": min(0.0, sx - SD_PAD / 2), "x2": max(act.right * kit.DBU, dx + SD_PAD / 2)}
     return cell, terms
 
+
+# CAP_CMIM UNIT
 
 def cmim(ly, w, l, name):
     """One cap_cmim from the PCell: top plate on TopMetal1, bottom plate on Metal5."""

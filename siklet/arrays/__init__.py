@@ -1,33 +1,23 @@
-"""Array compilers, one module per unit family.
-
-Each module has compile(ly, array, recipe) -> Built:
-- cell: the array's own cell in ly (origin at the array's lower-left corner);
-- devices: SPICE instance lines (without the leading X name prefix clash: names start with the array's name);
-- ports: Port entries, where the block joins the array's nets.
-"""
 import dataclasses
 
 
 @dataclasses.dataclass
 class Port:
-    """A net's landing on an array.
-
-    edge 'bottom' or 'top': a Metal2 stub of width w reaches the array's bounding box at x;
-    edge 'pin': a shape (x1, y1, x2, y2) on `metal` that can take the pin directly.
-    """
+    """A net's landing on an array."""
     net: str
-    edge: str
-    x: float = 0.0
-    w: float = 0.0
+    edge: str             # 'bottom' or 'top' for a Metal2 stub, 'pin' for a shape that takes the pin
+    x: float = 0.0        # stub centre on the array's bounding box
+    w: float = 0.0        # stub width
     metal: str = "Metal2"
-    box: tuple = ()
+    box: tuple = ()       # (x1, y1, x2, y2) on `metal`, for a 'pin' port
 
 
 @dataclasses.dataclass
 class Built:
+    """What an array module's compile(ly, array, recipe) returns."""
     cell: object
-    devices: list
-    ports: list
+    devices: list         # SPICE lines, each named after the array
+    ports: list           # where the block joins the array's nets
     notes: dict = dataclasses.field(default_factory=dict)
 
 

@@ -1,18 +1,3 @@
-"""cap_cmim array: netlister and tiler.
-
-Floor plan, rows from the bottom and columns from the left, one pitch for every unit:
-
-    d d d d d d        d  dummy, both plates on the dummy net, its top plate tied down to Metal5
-    d A A A A d           by a TopMetal1 tab and TopVia1 on the array's outer side
-    d A A A A d        A  active unit, top plate strapped on TopMetal1 to its neighbours of the same net
-    d A A A A d        |  a TopMetal2 stripe over every active column, on TopVia2 to each plate of
-    d A A A A d           the column, from the bottom edge of the cell to the top edge
-    d d d d d d        Metal5 is one plate under every unit, the bottom plates' net
-
-The closed ring of dummy plates leaves TopMetal1 no way out, so the top-plate net leaves on
-TopMetal2. Every active unit gets the same stripe and vias, and the stripes run through both
-dummy rows, so the array stays symmetric about both axes.
-"""
 import math
 
 import klayout.db as db
@@ -31,7 +16,7 @@ TV2_SPACE = kit.RULES["TV2.b"]
 TV2_ENC = max(kit.RULES["TV2.c"], kit.RULES["TV2.d"])
 TV2_PER_SIDE = 2      # TopVia2 per active plate, in x and in y, where the plate holds them
 TIE_CLEAR = 0.60      # dummy tie via kept MIM.b away from its MIM, so no via rule meets the MIM
-MIM_E = 0.60          # MIM.e: TopMetal1 space to MIM
+MIM_E = 0.60          # MIM.e, TopMetal1 space to MIM
 STRAP_W = kit.RULES["TM1.a"]
 
 
@@ -77,7 +62,7 @@ def floor_plan(array):
 
 
 def _groups_connected(grid):
-    """Raise unless each group's units form one edge-connected set (TopMetal1 straps only join neighbours)."""
+    """Raise unless each group's units form one edge-connected set."""
     cells = {}
     for i, row in enumerate(grid):
         for j, g in enumerate(row):
@@ -126,7 +111,7 @@ def _nets(array):
 
 
 def compile(ly, array, recipe):
-    """The cap_cmim array as a floor plan: rows x columns of active units inside `dummies` rings."""
+    """The cap_cmim array: rows x columns of active units inside `dummies` rings of dummy units."""
     if array.unit != "cap_cmim":
         raise ValueError(f"array {array.name}: unit {array.unit} is not cap_cmim")
     w, l = sizing.unit_size(array)
@@ -135,6 +120,7 @@ def compile(ly, array, recipe):
     _groups_connected(grid)
     nrow, ncol = len(grid), len(grid[0])
 
+    # UNIT AND PITCH
     name = f"{recipe.cell}_{array.name}"
     unit = units.cmim(ly, w, l, f"{name}_unit")
     mx1, my1, mx2, my2 = _um_box(ly, unit, "MIM")
@@ -143,7 +129,7 @@ def compile(ly, array, recipe):
     n_tv2, stripe_w = exit_vias(min(tx2 - tx1, ty2 - ty1))
     px, py = pitch(w, l, tm1_inset, stripe_w)
 
-    # outer margin from the MIM edge: the dummy tie tab's TopMetal1 enclosure of its via
+    # outer margin past the MIM edge, the reach of a dummy tie tab and its via
     m5_reach = TIE_CLEAR + TV1_SIZE + TV1_M5_ENC
     tm1_reach = TIE_CLEAR + TV1_SIZE + TV1_TM1_ENC
     edge = tm1_reach if array.dummies else kit.RULES["MIM.c"]
@@ -160,6 +146,7 @@ def compile(ly, array, recipe):
         g = grid[i][j]
         return array.nets["dummy" if g == "." else g]["top"]
 
+    # UNITS
     columns = _column_nets(grid, top_of)
     devices = []
     for i in range(nrow):
@@ -177,7 +164,8 @@ def compile(ly, array, recipe):
                 devices.append(f"X{array.name}_r{i}c{j} {top} {bottom_net} cap_cmim "
                                f"w={units.um(w)} l={units.um(l)}")
 
-    # TopMetal1 straps between edge-adjacent units of one top net (dummies join dummies)
+    # TOPMETAL1 STRAPS
+    # between edge-adjacent units of one top net, dummies included
     sx1 = (tx1 + tx2 - STRAP_W) / 2
     sy1 = (ty1 + ty2 - STRAP_W) / 2
     for i in range(nrow):
@@ -190,7 +178,8 @@ def compile(ly, array, recipe):
                 xs = x0 + j * px + sx1
                 rect(cell, "TopMetal1", xs, by2, xs + STRAP_W, by1 + py)
 
-    # outer dummies: a TopMetal1 tab over the Metal5 margin, tied down by TopVia1
+    # DUMMY TIES
+    # every outer dummy gets a TopMetal1 tab over the Metal5 margin, tied down by TopVia1
     if array.dummies:
         for i in range(nrow):
             for j in range(ncol):
@@ -199,13 +188,17 @@ def compile(ly, array, recipe):
                 if side:
                     _tie(cell, mim_box(i, j), plate_box(i, j), side)
 
-    # one Metal5 plate under every unit: MIM.c around each MIM, the tie vias' margin outside
+    # METAL5 PLATE
+    # one plate under every unit, MIM.c around each MIM and the tie vias' margin outside
     reach = m5_reach if array.dummies else kit.RULES["MIM.c"]
     ax1, ay1 = x0 + mx1 - reach, y0 + my1 - reach
     ax2, ay2 = x0 + (ncol - 1) * px + mx2 + reach, y0 + (nrow - 1) * py + my2 + reach
     rect(cell, "Metal5", ax1, ay1, ax2, ay2)
 
     # TOPMETAL2 EXIT
+    # The ring of dummy plates leaves TopMetal1 no way out, so the top-plate net leaves on a
+    # TopMetal2 stripe over every active column. The stripes run through both dummy rows and every
+    # active unit gets the same vias, so the array stays symmetric about both axes.
     bb = cell.dbbox()
     ports, pinned = [], set()
     via_x = [v - (tx1 + tx2) / 2 for v in _via_row(tx1, tx2, TV2_SIZE, TV2_SPACE, n_tv2)]
@@ -221,7 +214,7 @@ def compile(ly, array, recipe):
                 for dy in via_y:
                     rect(cell, "TopVia2", xc + dx, yc + dy, xc + dx + TV2_SIZE, yc + dy + TV2_SIZE)
         if net not in pinned:
-            # the pin is the stripe's end above the top row of MIMs, at the cell's top edge
+            # pin on the stripe's end, from the top row of MIMs to the cell's top edge
             ports.append(Port(net, "pin", metal="TopMetal2",
                               box=(kit.snap(xc - stripe_w / 2), kit.snap(y0 + (nrow - 1) * py + my2),
                                    kit.snap(xc + stripe_w / 2), kit.snap(bb.top))))
@@ -229,10 +222,11 @@ def compile(ly, array, recipe):
     lost = sorted({array.nets[g]["top"] for g in array.groups()} - pinned)
     if lost:
         raise ValueError(f"top net(s) {lost} hold no column of their own, so they have no TopMetal2 exit")
-    # the Metal5 margin below the bottom row of MIMs, where the bottom plate is bare of MIM
+    # bottom plate pin on the Metal5 margin below the bottom row, where no MIM covers it
     ports.append(Port(bottom_net, "pin", metal="Metal5",
                       box=(kit.snap(ax1), kit.snap(ay1), kit.snap(ax2), kit.snap(y0 + my1))))
 
+    # NOTES
     bb = cell.dbbox()
     width_um, height_um = round(bb.width(), 3), round(bb.height(), 3)
     notes = {
@@ -274,7 +268,7 @@ def _tie(cell, mim, plate, side):
 
 
 def _via_row(a, b, size=TV1_SIZE, space=TV1_SPACE, count=None):
-    """Left (or lower) edges of via squares at size + space pitch, centred in a..b; as many as fit, or count."""
+    """Left or lower edges of as many via squares as fit in a..b (at most count), centred."""
     p = size + space
     n = int(math.floor((b - a - size) / p + 1e-9)) + 1
     if count is not None:

@@ -1,14 +1,3 @@
-"""MOS array compiler for sg13_lv_nmos and sg13_lv_pmos: one unit, its well and its guard ring.
-
-Floor plan, inside out:
-- the unit device (units.mos), S and D on Metal2 stubs down, G on a Metal2 stub up;
-- the body: for an isolated nmos, a ptap body ring, then the NWell isolation ring with its ntap
-  ring, nBuLay under both (rings.isolated_well); for a pmos, an NWell with an ntap body ring;
-  for a substrate nmos, nothing (the guard ring is the body);
-- the guard ring (ptap or ntap) outside everything, on ring_net.
-Each ring drops a Metal2 stub from its lower-left corner to the array's bottom edge.
-Not built yet: rows, columns or fingers above 1 (the pair and mirror tilers take those).
-"""
 import klayout.db as db
 
 from .. import units
@@ -17,9 +6,9 @@ from ..rings import tap_ring, isolated_well, well_around
 from ..spec import SpecError
 from . import Built, Port
 
-BODY_GAP = 0.30       # device shapes to the body tap's Activ: Act.b, pSD to N+ Activ
-GUARD_GAP = 0.31      # a well's outer edge to the guard ring's Activ: NW.f
-STUB_W = 0.29         # Metal2 stub width: a Via1 pad
+BODY_GAP = 0.30       # device shapes to the body tap's Activ, Act.b and pSD to N+ Activ
+GUARD_GAP = 0.31      # a well's outer edge to the guard ring's Activ, NW.f
+STUB_W = 0.29         # Metal2 stub width, a Via1 pad
 
 
 def _inner_box(cell):
@@ -34,6 +23,7 @@ def _inner_box(cell):
 
 
 def compile(ly, array, recipe):
+    """One MOS unit in its body well, if any, inside its guard ring."""
     if array.rows * array.columns != 1 or array.fingers != 1:
         raise SpecError(recipe.path, f"{array.name}.rows/columns/fingers",
                         "a MOS array of more than one unit is not built yet", "rows, columns and fingers of 1")
@@ -45,7 +35,10 @@ def compile(ly, array, recipe):
     cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
     inner = _inner_box(dev)
 
-    rings = []           # (Ring, drops a stub)
+    # WELL AND RINGS
+    # An isolated nmos gets a ptap body ring inside an NWell ring over nBuLay, a pmos an NWell with
+    # an ntap body ring. A substrate nmos has no body ring, and its guard ring is its body.
+    rings = []           # inside out, each drops a stub
     if array.well == "isolated":
         body, iso = isolated_well(cell, inner, nets["b"], array.iso_net, BODY_GAP)
         rings += [body, iso]
@@ -71,6 +64,7 @@ def compile(ly, array, recipe):
     if array.ring == "ntap" and array.well != "nwell":
         raise SpecError(recipe.path, f"{array.name}.ring", "an ntap guard ring needs an NWell to sit in", "ptap")
 
+    # STUBS
     gx, gy = t["G"]
     via_stack(cell, gx, gy, "Metal1", "Metal2", extend="up")
     for r in rings:
@@ -90,6 +84,7 @@ def compile(ly, array, recipe):
         rect(cell, "Metal2", r.m1_left_x - STUB_W / 2, y_bot, r.m1_left_x + STUB_W / 2, r.m1_bottom_y)
         ports.append(Port(r.net, "bottom", r.m1_left_x, STUB_W))
 
+    # NETLIST
     terms = " ".join(nets[k] for k in ("d", "g", "s", "b"))
     devices = [f"X{array.name} {terms} {array.unit} w={array.w:g}u l={array.l:g}u ng=1"]
     notes = {"outer": outer, "rings": [(r.kind, r.net, r.activ) for r in rings], "well": array.well}

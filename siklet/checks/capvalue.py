@@ -1,15 +1,3 @@
-"""Hand check of C_H (DR10): the extracted hold capacitance against area x CA + perimeter x CP.
-
-Inputs: an extracted SPICE netlist (signoff extract, Magic), the top-plate net (hold node H), the
-bottom-plate net (VSS), and the drawn active units (count, w, l in um).
-Outputs: CapValue with ok, a message, c_extracted_f (cap_cmim lines between H and VSS at the kit's
-model value, plus every parasitic C between H and VSS), c_hand_f, and their ratio.
-Invariants:
-- c_hand_f = n_units x (w l x 1.5 fF/um^2 + 2 (w + l) x 40 aF/um), the kit's cmim_core relation;
-- |c_extracted_f / c_hand_f - 1| <= rel_tol (default 10%), so a capacitor counted twice fails;
-- a missing file, an unparsable element line, a cap_cmim with m= (which the kit's model ignores),
-  or no cap_cmim between H and VSS is a failure, never a pass.
-"""
 import dataclasses
 import os
 import re
@@ -17,7 +5,7 @@ import sys
 
 from ..sizing.capacitor import cmim_value
 
-REL_TOL = 0.10
+REL_TOL = 0.10        # tight enough that a capacitor counted twice fails
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -80,7 +68,7 @@ def _lines(text):
 
 
 def parse_extracted(path, top="H", bottom="VSS"):
-    """Read an extracted netlist: cap_cmim units and parasitic C between top and bottom."""
+    """The cap_cmim units and parasitic C between top and bottom in an extracted netlist."""
     with open(path) as f:
         text = f.read()
     units, rev, c_par, other = [], 0, 0.0, {}
@@ -154,7 +142,7 @@ def compare(c_extracted_f, c_hand_f, rel_tol=REL_TOL):
 
 
 def check(path, n_units, w_um, l_um, top="H", bottom="VSS", rel_tol=REL_TOL):
-    """The DR10 hand check on one extracted netlist; any failure to read it fails."""
+    """The DR10 hand check on a netlist from signoff extract (Magic); a netlist that can't be read fails."""
     c_hand_f = hand_value(n_units, w_um, l_um)
     if not os.path.isfile(path):
         return CapValue(False, f"{path}: no such file", c_hand_f=c_hand_f)

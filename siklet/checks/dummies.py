@@ -1,15 +1,3 @@
-"""Dummies check of a cap_cmim array: rings of dummy units equal on every side of a full active block.
-
-Inputs: a GDS, the net of the active top plates (hold node H), the dummy net (VSS), the top cell.
-Outputs: DummiesResult with ok, a message, the active and dummy counts, and the rings on each side.
-Invariants:
-- every MIM shape is one unit; a unit is active when its top plate (MIM, Vmim, TopMetal1, and up
-  through TopVia2 and TopMetal2) is on the net whose label names `net`, a dummy when it is on `dummy_net`;
-- the active units fill a rectangle of the unit grid, and every unit is the same size on one pitch;
-- left, right, bottom and top hold the same number of full dummy columns or rows, the corners are
-  filled, and no unit lies outside those rings;
-- a missing file, an empty layout, no MIM, no label of `net`, or a crash is a failure, never a pass.
-"""
 import dataclasses
 import os
 import sys
@@ -18,13 +6,14 @@ import klayout.db as db
 
 from .. import kit
 
-# the top plate's path up from the MIM, and the labels that name its net
+# A top plate's path up from the MIM. TopVia1 meets Metal5 only at the dummy ties, which is how
+# a dummy plate takes the bottom plate's net.
 TOP_CONNECT = [("MIM", "Vmim"), ("Vmim", "TopMetal1"), ("TopMetal1", "TopVia1"), ("TopVia1", "Metal5"),
                ("TopMetal1", "TopVia2"), ("TopVia2", "TopMetal2")]
-EXTRA_LAYERS = {"TopVia2": (133, 0), "TopMetal2": (134, 0)}
+# labels that name a plate's net
 TEXTS = {"Metal5": ["Metal5.text", "Metal5.pin"], "TopMetal1": ["TopMetal1.text", "TopMetal1.pin"],
-         "TopMetal2": [(134, 25), (134, 2)]}
-SNAP_DBU = 5          # one drawing grid step: units off the pitch by more are off the grid
+         "TopMetal2": ["TopMetal2.text", "TopMetal2.pin"]}
+SNAP_DBU = 5          # one drawing grid step, the tolerance on the unit pitch
 
 
 @dataclasses.dataclass
@@ -43,13 +32,11 @@ class DummiesResult:
 
 
 def _layer(name):
-    if isinstance(name, tuple):
-        return name
-    return kit.LAYERS.get(name) or EXTRA_LAYERS[name]
+    return kit.LAYERS[name]
 
 
 def check(gds, net="H", dummy_net="VSS", topcell=None):
-    """Run the check; every failure, including one that stops it, comes back as ok False."""
+    """Check that equal rings of dummy units surround a full block of active units on `net`."""
     try:
         return _check(gds, net, dummy_net, topcell)
     except Exception as e:  # a crash is a failure with its cause, never a pass
@@ -77,6 +64,7 @@ def _check(gds, net, dummy_net, topcell):
     if top.bbox().empty():
         return _fail(gds, f"cell {top.name} is empty")
 
+    # NETS OF THE TOP PLATES
     # flat, so that each probed net carries the top cell's label
     top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
@@ -97,6 +85,8 @@ def _check(gds, net, dummy_net, topcell):
             labelled.append(tl)
     l2n.extract_netlist()
 
+    # UNITS
+    # one unit per MIM shape
     mim = db.Region(top.begin_shapes_rec(ly.layer(*kit.LAYERS["MIM"]))).merged()
     if mim.is_empty():
         return _fail(gds, "no MIM shape: no cap_cmim unit to check")
@@ -116,7 +106,7 @@ def _check(gds, net, dummy_net, topcell):
         bb = poly.bbox()
         p = bb.center()
         if not poly.inside(p):
-            # a point inside a non-convex MIM: the centre of its first trapezoid
+            # a non-convex MIM is probed at the centre of its first trapezoid
             p = next(db.Region(poly).decompose_trapezoids_to_region().each()).bbox().center()
         n = l2n.probe_net(regions["MIM"], p)
         name = n.name if n is not None else ""
@@ -132,6 +122,7 @@ def _check(gds, net, dummy_net, topcell):
     if len(sizes) != 1:
         return _fail(gds, f"units of {len(sizes)} sizes: {sorted(sizes)} dbu; a dummy must match the active units")
 
+    # GRID AND ACTIVE BLOCK
     cols = _grid([bb.left for bb, _ in units_])
     rows = _grid([bb.bottom for bb, _ in units_])
     if isinstance(cols, str) or isinstance(rows, str):
@@ -151,6 +142,7 @@ def _check(gds, net, dummy_net, topcell):
                           f"{len(holes)} place(s) not active, first at row {holes[0][0]}, column {holes[0][1]}",
                      active=n_act, dummies=n_dum)
 
+    # DUMMY RINGS
     def rings(step_cells):
         n = 0
         while all(at.get(rc) == "dummy" for rc in step_cells(n + 1)):

@@ -1,4 +1,3 @@
-"""The kit's KLayout LVS deck (run_lvs.py, deep mode) on one cell against its CDL view."""
 import dataclasses
 import os
 import re
@@ -64,7 +63,7 @@ def read_log(text):
     problems += [f"deck summary: Status {value}" for value in statuses if value != "PASS"]
     problems += [f"deck summary: Errors {value}" for key, value in rows if key == "Errors" and value != "0"]
 
-    # An undecided run is never a pass.
+    # pass line, so that an undecided run fails
     if PASS_LINE not in text:
         problems.append(f"deck printed no PASS signature ({PASS_LINE})")
     return problems
@@ -149,7 +148,7 @@ def read_lvsdb(path, top):
                         problems.append(f"{where}net {_name(net.first())}: {_ref_name(ref.first())} "
                                         "only in the layout")
 
-    # The comparer's own messages (port mismatches among them) are kept in the file but not in the API.
+    # The comparer's own messages, port mismatches among them, are in the file but not in the API.
     with open(path, errors="replace") as f:
         text = f.read()
     section = text.find("\nZ(")
@@ -175,7 +174,7 @@ def run(gds, cdl, top, run_dir, timeout=TIMEOUT):
             raise FileNotFoundError(f"{path}: no such file")
     os.makedirs(run_dir, exist_ok=True)
 
-    # Remove a database left by an earlier run in this folder, so it is never read as this run's.
+    # Remove a database left by an earlier run in this folder, so that it is not read as this run's.
     database = database_path(gds, run_dir)
     if os.path.exists(database):
         os.remove(database)

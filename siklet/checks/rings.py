@@ -1,20 +1,3 @@
-"""Ring check: every MOS gate sits inside the tap rings its recipe asks for, each closed and contacted.
-
-Inputs: a GDS, its top cell, and per device (array name) the ring kinds that must enclose each of
-its gates, inside out; expected_rings(recipe) derives them from a recipe (siklet.spec.load).
-Outputs: Result(ok, messages, found); each message names the device, the ring and the side.
-Parts, on the flattened layout:
-- gate: GatPoly AND Activ; a gate belongs to the device whose array cell (named as the array) holds it;
-- ptap: Activ AND pSD outside NWell; ntap: Activ inside NWell without pSD;
-- ring: a tap polygon with a hole that holds the gate (closed); a tap polygon whose box holds the
-  gate but with no such hole is an open ring, and the side of its opening is named;
-- contacted: Cont inside the ring's Activ on each of its four sides, no gap along a side longer
-  than CONT_GAP_MAX_UM, every such Cont under Metal1, and a closed Metal1 ring over the side's centre line.
-Invariants:
-- a check that can't run fails: a missing or unreadable file or a missing cell raises CheckError;
-- the rings found must be exactly the expected kinds, in order, inside out;
-- rings are taken as rectangular: sides are cut from the outer box and the hole's box.
-"""
 import dataclasses
 import os
 
@@ -22,7 +5,7 @@ import klayout.db as db
 
 from .. import kit
 
-# 1.0 um: about three Cont pitches (0.34 um), so two missing contacts in a row fail and the tiler's rows pass.
+# About three Cont pitches (0.34 um), so that two missing contacts in a row fail and the tiler's rows pass.
 CONT_GAP_MAX_UM = 1.0
 SIDES = ("bottom", "top", "left", "right")
 
@@ -56,6 +39,8 @@ def read_cell(gds_path, cell):
         raise CheckError(f"{path}: no cell {cell!r}; cells: {names}")
     return ly, ly.cell(cell)
 
+
+# GEOMETRY
 
 def region(ly, top, name):
     return db.Region(top.begin_shapes_rec(ly.layer(*kit.LAYERS[name]))).merged()
@@ -117,7 +102,8 @@ def longest_gap(lo, hi, spans):
 
 
 def side_boxes(o, i):
-    """Per side: (full strip, corners included; own part, between the corners; centre line)."""
+    """Per side: the full strip with its corners, its own part between the corners, and its centre line."""
+    # Rings are taken as rectangular, so each side is cut from the outer box and the hole's box.
     ymid_b, ymid_t = (o.bottom + i.bottom) // 2, (i.top + o.top) // 2
     xmid_l, xmid_r = (o.left + i.left) // 2, (i.right + o.right) // 2
     return {
@@ -151,7 +137,9 @@ def open_sides(poly):
 
 
 def contact_faults(ring, hole, cont, m1, m1_closed, limit_dbu):
-    """Faults of one closed ring's contacts and Metal1, one message part per side; and its longest Cont gap."""
+    """Faults of a closed ring's contacts and Metal1, and its longest Cont gap."""
+    # Each side needs its own Cont, no Cont gap past the limit, every Cont under Metal1, and
+    # Metal1 closed around the gate along the side's centre line.
     o = ring.bbox()
     ring_cont = cont.inside(db.Region(ring))
     faults, open_m1, widest = [], False, 0
@@ -197,11 +185,10 @@ def rings_around(gate_box, taps):
     return sorted(out, key=lambda r: r[1].bbox().area())
 
 
-def check_rings(gds_path, cell, expected):
-    """Check that each device's gates sit in the expected tap rings, each closed and contacted.
+# CHECK
 
-    expected: {device (array) name: [ring kinds, inside out]}, e.g. {'M1': ['ptap', 'ntap', 'ptap']}.
-    """
+def check_rings(gds_path, cell, expected):
+    """Check each device's gates against its tap rings, inside out, as in {'M1': ['ptap', 'ntap', 'ptap']}."""
     if not isinstance(expected, dict) or not expected:
         raise CheckError(f"expected rings {expected!r}: a non-empty mapping of device to ring kinds")
     for dev, kinds in expected.items():
@@ -215,6 +202,7 @@ def check_rings(gds_path, cell, expected):
     limit = int(round(CONT_GAP_MAX_UM / kit.DBU))
 
     messages, found = [], []
+    # a gate belongs to the device whose array cell, named as the array, holds it
     boxes = device_boxes(ly, top, expected)
     claimed = db.Region()
     for dev, kinds in expected.items():
@@ -252,7 +240,7 @@ def check_rings(gds_path, cell, expected):
 
 
 def expected_rings(recipe):
-    """Ring kinds, inside out, per MOS array of a recipe: isolated -> ptap, ntap; nwell -> ntap; then the guard."""
+    """Ring kinds, inside out, per MOS array of a recipe: the body rings of its well, then the guard."""
     out = {}
     for a in recipe.arrays:
         if a.unit not in ("sg13_lv_nmos", "sg13_lv_pmos"):

@@ -1,4 +1,3 @@
-"""Every via lands on both of its metals with the kit's enclosure."""
 import klayout.db as db
 
 from .. import kit
@@ -7,8 +6,9 @@ from .rings import CheckError, Result, box_um, read_cell
 R = kit.RULES
 
 # via: (lower layers, enclosure, endcap), (upper layers, enclosure, endcap)
+# Cont takes Cnt.c on Activ and Cnt.d on GatPoly from one union of both, so the larger of the two.
 LANDINGS = {
-    "Cont": ((("Activ", "GatPoly"), R["Cnt.c"], None), (("Metal1",), R["M1.c"], R["M1.c1"])),
+    "Cont": ((("Activ", "GatPoly"), max(R["Cnt.c"], R["Cnt.d"]), None), (("Metal1",), R["M1.c"], R["M1.c1"])),
     "Via1": ((("Metal1",), R["V1.c"], R["V1.c1"]), (("Metal2",), R["Mn.c"], R["Mn.c1"])),
     "Via2": ((("Metal2",), R["Vn.c"], R["Vn.c1"]), (("Metal3",), R["Mn.c"], R["Mn.c1"])),
     "Via3": ((("Metal3",), R["Vn.c"], R["Vn.c1"]), (("Metal4",), R["Mn.c"], R["Mn.c1"])),
@@ -16,7 +16,7 @@ LANDINGS = {
     "TopVia1": ((("Metal5",), R["TV1.c"], None), (("TopMetal1",), R["TV1.d"], None)),
     "TopVia2": ((("TopMetal1",), R["TV2.c"], None), (("TopMetal2",), R["TV2.d"], None)),
 }
-LISTED = 5            # faults spelled out per via layer and metal; the rest are counted
+LISTED = 5            # faults spelled out per via layer and metal, the rest only counted
 
 
 def _covered(box, grow_x, grow_y, metal):

@@ -37,12 +37,9 @@ def _net_name(net):
 
 
 def check_isolated_bodies(gds_path, cell, recipe):
-    """Check that each isolated array's body taps are tied to the body net its recipe names (SH in hold_switch).
-
-    A p-well here is nBuLay AND a hole of the NWell ring, and its taps and gates are those that overlap
-    it. Only the body's tie is checked, not how the well is built. An nBuLay drawn short of the ring
-    passes here, so the kit's DRC must judge the well itself.
-    """
+    """Check that each isolated array's body taps are on the body net its recipe names."""
+    # Only the body's tie is checked, not how the well is built. An nBuLay drawn short of the ring
+    # passes here, so the kit's DRC must judge the well itself.
     ly, top = read_cell(gds_path, cell)
     flat = ly.cell(ly.add_cell(f"{cell}__flat"))
     flat.copy_tree(top)
@@ -53,6 +50,7 @@ def check_isolated_bodies(gds_path, cell, recipe):
     def reg(name):
         return db.Region(flat.begin_shapes_rec(_layer(ly, name))).merged()
 
+    # a p-well is nBuLay inside a hole of the NWell ring, and holds the taps and gates that overlap it
     nwell = reg("NWell")
     wells = sorted((reg("nBuLay") & nwell.holes()).merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
     gates = reg("GatPoly") & reg("Activ")

@@ -1,1 +1,0 @@
-"""Sizing: the kit's and the thesis' relations, as code."""

@@ -1,23 +1,12 @@
-"""cap_cmim sizing from the kit's model relation.
-
-Relation (kit ngspice model capacitors_mod.lib, cmim_core: CJ = cap_carea, CJSW = 40e-18; l, w in um):
-    C_unit = w * l * CA + 2 * (w + l) * CP
-    CA = kit.CMIM_CA_F_PER_UM2 (1.5 fF/um^2, typical), CP = kit.CMIM_CP_F_PER_UM (40 aF/um).
-Inputs: the array's value (F) of one group, its unit count, or a drawn w, l in um.
-Outputs: the unit side on the 5 nm grid, and the drawn value of a group in F.
-Invariants:
-- the unit is square when the side is solved (w = l);
-- the side lies within the kit's cap_cmim range: MIM.a (1.14 um) to MIM.g (5625 um^2 per device).
-"""
 import math
 
 from .. import kit
 
-MIM_MAX_AREA_UM2 = 5625.0   # MIM.g: largest MIM per device
+MIM_MAX_AREA_UM2 = 5625.0   # MIM.g, largest MIM per device
 
 
 def cmim_value(w, l):
-    """Capacitance in F of one cap_cmim unit of w x l um, as the kit's model computes it."""
+    """Capacitance in F of one cap_cmim unit of w x l um, as the kit's cmim_core model computes it."""
     if w <= 0 or l <= 0:
         raise ValueError(f"cap_cmim w={w} um, l={l} um: both must be > 0")
     area_um2 = w * l

@@ -74,10 +74,10 @@ def _row(side):
     return pick
 
 
-# --- sizing --------------------------------------------------------------------------------
+# SIZING
 
 def test_unit_value_is_the_kit_relation():
-    # 6.4 x 6.4 um: 40.96 um^2 x 1.5 fF + 25.6 um x 40 aF = 62.464 fF
+    # 6.4 x 6.4 um, 40.96 um^2 x 1.5 fF + 25.6 um x 40 aF = 62.464 fF
     assert sizing.cmim_value(6.4, 6.4) == pytest.approx(62.464e-15, rel=1e-12)
 
 
@@ -130,7 +130,7 @@ def test_drawn_value_of_hold_cap_within_2_percent(recipe):
     assert abs(c_f / C_H_F - 1) <= 0.02, f"drawn C_H {c_f * 1e15:.2f} fF"
 
 
-# --- tiler ---------------------------------------------------------------------------------
+# TILER
 
 def test_one_spice_line_per_unit(built):
     text = Path(built["spice"]).read_text()
@@ -162,7 +162,7 @@ def test_uneven_groups_are_refused(recipe, tmp_path):
         tiler.compile(units.new_layout(), a, recipe)
 
 
-# --- dummies check -------------------------------------------------------------------------
+# DUMMIES CHECK
 
 def test_hold_cap_dummies_pass(built):
     r = dummies.check(built["gds"], "H", "VSS", "hold_cap")
@@ -181,7 +181,7 @@ def test_one_side_short_by_one_dummy_fails(built, tmp_path, side):
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_two_rings_one_side_short_by_one_fails(recipe, tmp_path, side):
-    # just past the limit: 2 rings everywhere but 1 on one side
+    # just past the limit, 2 rings everywhere but 1 on one side
     a = spec.load(RECIPE).arrays[0]
     a.dummies = 2
     ly = units.new_layout()
@@ -208,7 +208,7 @@ def test_active_block_with_a_hole_fails(built, tmp_path):
 
 
 def test_floating_dummy_top_plates_fail(built, tmp_path):
-    # the dummies' TopVia1 ties removed: their top plates float, on neither H nor VSS
+    # without their TopVia1 ties the dummies' top plates float, on neither H nor VSS
     ly = db.Layout()
     ly.read(built["gds"])
     ly.clear_layer(ly.layer(*kit.LAYERS["TopVia1"]))
@@ -244,7 +244,7 @@ def test_dummies_check_fails_on_bad_input(built, tmp_path):
     empty = tmp_path / "empty.gds"
     ly.write(str(empty))
     assert not dummies.check(str(empty), topcell="hold_cap").ok
-    # no MIM: the same layout with its MIM layer cleared
+    # no MIM
     ly = db.Layout()
     ly.read(built["gds"])
     ly.clear_layer(ly.layer(*kit.LAYERS["MIM"]))
@@ -252,7 +252,7 @@ def test_dummies_check_fails_on_bad_input(built, tmp_path):
     ly.write(str(nomim))
     r = dummies.check(str(nomim), topcell="hold_cap")
     assert not r.ok and "no MIM" in r.message, r.message
-    # no label: the H text removed
+    # no H label
     ly = db.Layout()
     ly.read(built["gds"])
     for name in ("TopMetal1.text", "TopMetal2.text"):
@@ -265,10 +265,10 @@ def test_dummies_check_fails_on_bad_input(built, tmp_path):
     assert not dummies.check(built["gds"], topcell="nokit_cell").ok
 
 
-# --- the kit's KLayout decks ---------------------------------------------------------------
+# KIT LVS
 
 def test_kit_lvs_fails_on_a_unit_moved_off_H(built, tmp_path):
-    # LVS must not pass a wrong schematic: one active unit put on VSS in the CDL view must mismatch
+    # one active unit moved to VSS in the CDL view only
     cdl = Path(built["out"]) / "cdl" / "hold_cap.cdl"
     text = cdl.read_text()
     bad = tmp_path / "bad.cdl"
@@ -278,16 +278,15 @@ def test_kit_lvs_fails_on_a_unit_moved_off_H(built, tmp_path):
     assert not r.ok, "the kit's LVS matched a schematic with 15 units on H"
 
 
-# --- DR10: C_H extracted by Magic against the hand value ------------------------------------
+# EXTRACTED C_H AGAINST THE HAND VALUE (DR10)
 
 def test_extracted_c_h_against_hand(recipe, built, tmp_path):
     exe = shutil.which("signoff")
     assert exe, "signoff is not on PATH: the extraction can't run, so this fails"
     assert (ROOT / CONFIG).is_file(), f"{CONFIG} is missing: the extraction can't run, so this fails"
 
-    # project copy
     # signoff extract reads only the config, the limits file it includes, and the config's build/gds and
-    # build/spice, from its working folder. It needs no git checkout, so a bare copy under tmp_path will do.
+    # build/spice from its working folder. It needs no git checkout, so a bare copy under tmp_path will do.
     project = tmp_path / "project"
     (project / "signoff").mkdir(parents=True)
     for toml in (ROOT / "signoff").glob("*.toml"):
@@ -301,7 +300,7 @@ def test_extracted_c_h_against_hand(recipe, built, tmp_path):
     assert p.returncode == 0 and out.is_file(), f"signoff extract failed: {p.stdout[-2000:]}{p.stderr[-2000:]}"
     a = recipe.arrays[0]
     w, l = sizing.unit_size(a)
-    # by hand: 16 x (40.96 um^2 x 1.5 fF/um^2 + 25.6 um x 40 aF/um) = 999.424 fF
+    # 16 x (40.96 um^2 x 1.5 fF/um^2 + 25.6 um x 40 aF/um) = 999.424 fF
     assert capvalue.hand_value(16, 6.4, 6.4) == pytest.approx(999.424e-15, rel=1e-9)
     r = capvalue.check(str(out), sizing.group_units(a), w, l, "H", "VSS")
     assert r.ok, r.message
@@ -309,7 +308,7 @@ def test_extracted_c_h_against_hand(recipe, built, tmp_path):
     assert len(ex.units) == 16 and ex.reversed_units == 0, r.message
 
 
-# --- the comparison function's own cases ----------------------------------------------------
+# CAPVALUE PARSER AND LIMITS
 
 HAND_F = 16 * 62.464e-15
 
@@ -421,7 +420,7 @@ def test_topmetal2_stripes_keep_the_array_symmetric(built):
 
 
 def test_h_label_on_topmetal2_alone_names_the_active_units(built, tmp_path):
-    # no H text on any other layer: the check must read TopMetal2's
+    # no H text on any other layer, so the check must read TopMetal2's
     ly = db.Layout()
     ly.read(built["gds"])
     for name in ("TopMetal1.text", "Metal5.text"):
@@ -450,9 +449,9 @@ def test_a_column_of_two_top_nets_is_refused(recipe):
 
 
 def test_exit_vias_shrink_with_the_plate():
-    # 6.3 um plate: two TopVia2 a side, stripe 2 x 0.9 + 1.06 + 2 x 0.5 = 3.86 um
+    # 6.3 um plate, two TopVia2 a side, stripe 2 x 0.9 + 1.06 + 2 x 0.5 = 3.86 um
     assert tiler.exit_vias(6.3) == (2, 3.86)
-    # 2.5 um: one via, the stripe at TM2.a
+    # 2.5 um plate, one via, the stripe at TM2.a
     assert tiler.exit_vias(2.5) == (1, kit.RULES["TM2.a"])
     assert tiler.exit_vias(1.9) == (1, kit.RULES["TM2.a"])
     with pytest.raises(ValueError, match="holds no TopVia2"):

@@ -24,7 +24,7 @@ def kit_drc(gds, cell, run_dir):
     reports = sorted(run_dir.glob("*.lyrdb"))
     assert reports, f"{cell}: the kit's DRC wrote no report (exit {p.returncode}): {log}"
 
-    # every rule counts; nothing is filtered
+    # every rule counts, none is filtered
     fired = {}
     for path in reports:
         report = rdb.ReportDatabase("")

@@ -72,7 +72,7 @@ def _tie_tracks(layout, first, second):
         shapes.next()
     one, other = ([p.bbox() for p in tracks.each() if p.bbox().contains(labels[net])][0] for net in (first, second))
 
-    # Vertical Metal2 strap clear of every Metal2 shape, with one Via2 on each track.
+    # Metal2 strap clear of other Metal2, one Via2 on each track
     metal2 = db.Region(top.begin_shapes_rec(_layer(layout, "Metal2"))).sized(500)
     bottom, top_edge = min(one.bottom, other.bottom), max(one.top, other.top)
     for x in range(one.left + 500, one.right - 500, 50):
@@ -189,7 +189,7 @@ def test_database_named_after_layout_file(tmp_path):
 
 
 def test_run_without_database_fails(monkeypatch, tmp_path):
-    # A stand-in deck that prints a passing log and writes no database; an old one must not be read.
+    # A stand-in deck prints a passing log and writes no database, and an old one must not be read.
     log = _log("INFO : Congratulations! Netlists match.", "PASS", "Comparison mode: PASS (netlists match).", 0)
     script = tmp_path / "run_lvs.py"
     script.write_text(f"import sys\nsys.stdout.write({log!r})\n")

@@ -30,3 +30,12 @@ def test_header_names_the_recipe_file_only(view, tmp_path):
     assert header.startswith("* hold_cap: written by siklet.netlist")
     assert header.endswith(" from hold_cap.yaml; do not edit"), header
     assert str(tmp_path) not in text
+
+
+def test_emitted_files_take_the_usual_mode(tmp_path):
+    out = tmp_path / "build"
+    blocks.build(str(ROOT / "cells" / "hold_switch.yaml"), str(out))
+    modes = {p.name: p.stat().st_mode & 0o777 for p in out.rglob("hold_switch.*")}
+    umask = os.umask(0o022)
+    os.umask(umask)
+    assert len(modes) == 3 and set(modes.values()) == {0o666 & ~umask}, modes

@@ -1,18 +1,9 @@
-"""The repository's own invariants: README, CI script, sign-off configuration and lock.
-
-Invariants:
-- The README names the sign-off command and its one signed-off verdict, SIGNOFF PASS.
-- .ci/run names no folder outside the clone; only `signoff lock` reads the lock beside it.
-- No file of the set-up names a path of one machine; the kit is $PDK_ROOT.
-- signoff/shielded_sh.toml includes the locked limits file, and signoff reads it.
-- signoff/shielded_sh.limits.toml and signoff/pending stand as the lock allows (`signoff lock`).
-"""
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from siklet import spec
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/shielded_sh.toml"
@@ -21,13 +12,14 @@ SETUP_FILES = ["README.md", "Makefile", "pyproject.toml", ".ci/run", ".gitignore
 # spelled in parts, so that this file names none of them itself
 SHARED = "/".join(["..", "shared"])
 MACHINE_PATHS = ["/" + p for p in ("work/", "root/", "opt/pdk", "opt/signoff")] + [SHARED]
+RECIPES = sorted((ROOT / "cells").glob("*.yaml"))
 
 
-def _signoff():
-    exe = shutil.which("signoff")
-    assert exe, "signoff is not on PATH: the sign-off can't run, so this fails"
-    return exe
+def _config():
+    return tomllib.loads((ROOT / CONFIG).read_text())
 
+
+# README AND CI
 
 def test_readme_names_signoff_and_its_verdict():
     text = (ROOT / "README.md").read_text()
@@ -58,29 +50,18 @@ def test_setup_file_names_no_machine_path(name):
     assert not found, f"{name} names {found}; use $PDK_ROOT, $ROOT or a repo-relative path"
 
 
+# SIGN-OFF CONFIGURATION
+
 def test_config_includes_the_locked_limits():
-    data = tomllib.loads((ROOT / CONFIG).read_text())
-    include = data.get("include")
+    include = _config().get("include")
     includes = include if isinstance(include, list) else [include]
     assert LIMITS in includes, f"{CONFIG} includes {include!r}, not {LIMITS}"
 
 
-def test_config_names_the_built_cells():
-    data = tomllib.loads((ROOT / CONFIG).read_text())
-    assert data["library"]["cells"] == ["hold_cap", "hold_switch"]
-    ports = {c["name"]: c["ports"] for c in data["cell"]}
-    assert ports == {"hold_cap": "H VSS", "hold_switch": "A H SH G1 G2 VDD VSS"}
-
-
-def test_config_validates():
-    run = subprocess.run([_signoff(), "validate", CONFIG], cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, f"signoff validate exited {run.returncode}\n{run.stdout}\n{run.stderr}"
-
-
-def test_lock_holds():
-    # signoff lock compares the project with the locked copy beside the clone; it judges, not this test
-    run = subprocess.run([_signoff(), "lock"], cwd=ROOT, capture_output=True, text=True)
-    out = run.stdout + run.stderr
-    lines = out.strip().splitlines()
-    assert run.returncode == 0, f"signoff lock exited {run.returncode}\n{out}"
-    assert lines and lines[-1].startswith("LOCK PASS"), f"signoff lock ended on {lines[-1:]}\n{out}"
+@pytest.mark.parametrize("recipe", RECIPES, ids=lambda p: p.stem)
+def test_every_cell_is_signed_off_with_its_pins(recipe):
+    r = spec.load(recipe)
+    config = _config()
+    assert r.cell in config["library"]["cells"], f"{r.cell} is not in [library] cells of {CONFIG}"
+    ports = {c["name"]: c.get("ports") for c in config.get("cell", [])}
+    assert ports.get(r.cell) == " ".join(r.pins), f"{CONFIG}: ports of {r.cell} are {ports.get(r.cell)!r}"

@@ -18,7 +18,7 @@ PATCH = ROOT / "tests" / "faults" / "hold_body_on_vss.patch"
 CELL = "hold_switch"
 GRID = int(round(kit.GRID / kit.DBU))
 
-# Two isolated NMOS arrays with different body nets: the wells check must pick the right well for each.
+# Two isolated NMOS arrays with different body nets, so that the wells check must tell their wells apart.
 TWO_WELLS = """\
 cell: two_wells
 pins: [A, H, SH, VB, G1, G3, VDD, VSS]
@@ -60,7 +60,7 @@ def two_wells(tmp_path_factory):
     return build(ROOT, path, d / "out"), spec.load(path)
 
 
-# --- layout edits, on a copy -------------------------------------------------------------------
+# LAYOUT EDITS ON A COPY
 
 def edit(src, dst, change):
     ly = db.Layout()
@@ -76,7 +76,7 @@ def li(ly, name):
 
 def activ_rings(ly, cell):
     """The tap rings drawn in an array cell (its own Activ polygons with a hole), inside out."""
-    # merged: GDS stores a ring as one polygon with a cut line, not with a hole
+    # Merge first, because GDS stores a ring as one polygon with a cut line, not with a hole.
     polys = [p for p in db.Region(ly.cell(cell).shapes(li(ly, "Activ"))).merged().each() if p.holes()]
     return sorted(polys, key=lambda p: p.bbox().area())
 
@@ -123,7 +123,7 @@ def failing(result, *words):
     return [m for m in result.messages if all(w in m for w in words)]
 
 
-# --- (a) the built cell passes -------------------------------------------------------------------
+# BUILT CELL
 
 def test_expected_rings_follow_the_recipe(recipe):
     assert expected_rings(recipe) == {"M1": ["ptap", "ntap", "ptap"], "M2": ["ntap", "ptap"]}
@@ -155,7 +155,7 @@ def test_a_gate_of_no_expected_device_fails(clean_gds):
     assert not r.ok and failing(r, "belongs to no device")
 
 
-# --- (b) a ring cut open ---------------------------------------------------------------------------
+# RING CUT OPEN
 
 @pytest.mark.parametrize("cell, ring, name", [("M1", 0, "ring 1 of 3 (ptap)"), ("M1", 2, "ring 3 of 3 (ptap)"),
                                               ("M2", 1, "ring 2 of 2 (ptap)")])
@@ -167,11 +167,11 @@ def test_cut_ring_fails(clean_gds, recipe, tmp_path, cell, ring, name):
     assert not r.ok
     hits = failing(r, f"{cell} gate 1", name, "open", "left side")
     assert hits, "\n".join(r.messages)
-    # only the cut ring is open
+    # only the cut ring open
     assert all(name in m for m in failing(r, "open")), "\n".join(r.messages)
 
 
-# --- (c) the contacts of one side removed ----------------------------------------------------------
+# SIDE WITHOUT CONTACTS
 
 @pytest.mark.parametrize("cell, ring, side, name", [("M1", 1, "right", "ring 2 of 3 (ntap)"),
                                                     ("M1", 0, "top", "ring 1 of 3 (ptap)"),
@@ -194,7 +194,7 @@ def test_metal1_cut_fails(clean_gds, recipe, tmp_path):
     assert failing(r, "ring 3 of 3 (ptap)", "right side: Metal1 gap"), "\n".join(r.messages)
 
 
-# --- the contact gap limit, on a drawn ring ---------------------------------------------------------
+# CONTACT GAP LIMIT ON A DRAWN RING
 
 def ring_layout(path, gaps):
     """One NMOS gate in one ptap ring (7 um square), Cont at minimum pitch, one gap per side in `gaps` (dbu)."""
@@ -259,7 +259,7 @@ def test_contact_gap_names_the_side_in_either_order(tmp_path, gaps, bad):
     assert len(r.messages) == 1, "\n".join(r.messages)
 
 
-# --- (d) inputs that can't be read ------------------------------------------------------------------
+# UNREADABLE INPUT
 
 @pytest.fixture
 def garbled(tmp_path):
@@ -306,7 +306,7 @@ def test_empty_expected_raises(clean_gds):
         check_rings(clean_gds, CELL, {"M1": ["ptap", "deep"]})
 
 
-# --- (e) the planted fault: the isolated body on VSS -------------------------------------------------
+# PLANTED FAULT, ISOLATED BODY ON VSS
 
 def test_patch_says_it_is_a_test_bug():
     first = PATCH.read_text().splitlines()[0]
@@ -331,7 +331,7 @@ def test_body_on_vss_fails_the_wells_check(tmp_path, recipe):
     assert failing(r, "p-well 1 at", "(M1)", "found VSS", "expected SH"), "\n".join(r.messages)
 
 
-# --- the wells check's other failures ---------------------------------------------------------------
+# OTHER WELLS CHECK FAILURES
 
 def body_ring(ly):
     return activ_rings(ly, "M1")[0]

@@ -17,7 +17,7 @@ def dbu(um):
 
 
 def one_via(path, via, shrink=None, endcap_axis="x"):
-    """One via with both metals drawn at exactly the kit's enclosure; shrink = (side, edge) pulls one edge in a grid step."""
+    """One via with both metals at exactly the kit's enclosure; shrink=(k, edge) pulls in one edge of metal k."""
     ly = db.Layout()
     ly.dbu = kit.DBU
     top = ly.create_cell("T")
@@ -47,8 +47,8 @@ def test_every_via_of_the_cell_lands(built, cell):
 
 
 def test_metal5_pulled_in_under_the_dummy_ties_fails(built, tmp_path):
-    # The kit's deck passes this: the Metal5 plate's left edge 0.52 um in. By hand, the four left
-    # dummy ties of seven TopVia1 each lose their Metal5, 28 of the 140.
+    # The kit's deck passes this layout, with the Metal5 plate's left edge 0.52 um in. By hand, the
+    # four left dummy ties of seven TopVia1 each lose their Metal5, 28 of the 140.
     ly = db.Layout()
     ly.read(str(built / "gds" / "hold_cap.gds"))
     shapes = ly.cell("hold_cap_CH").shapes(ly.layer(*kit.LAYERS["Metal5"]))

@@ -1,31 +1,32 @@
 #!/usr/bin/env bash
-# Runs docs/studies/one_trim_code.sp at each corner, 85 C, 1.2 V; one run folder per corner under build/studies/.
-# Usage: docs/studies/run_one_trim_code.sh [corner ...]   (default: ff tt; names as in cornerMOSlv.lib without mos_)
-# Exits non-zero when a build, a run or a check fails: failed stepping, a transient op, an error, a missing figure.
 set -euo pipefail
 
 repo=$(cd "$(dirname "$0")/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must name the kit root}"
 export PDK=ihp-sg13g2
-# The deck also sets num_threads=1; ngspice's cktsetup overrides this variable, which stays for any other OpenMP code.
+# The deck sets num_threads=1 itself, because ngspice's cktsetup overrides this variable. It stays
+# for any other OpenMP code.
 export OMP_NUM_THREADS=1
 
-deck=$repo/docs/studies/one_trim_code.sp
+deck=$repo/doc/studies/one_trim_code.sp
 spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
 temp_c=85
+# corners as in cornerMOSlv.lib without mos_
 corners=("$@")
 [ ${#corners[@]} -gt 0 ] || corners=(ff tt)
 levels=(028 027 015)
 vins=(060 035 085)
 commit=$(git -C "$repo" rev-parse --short HEAD 2>/dev/null || echo unknown)
-dirty=$(git -C "$repo" status --porcelain -- docs/studies cells siklet 2>/dev/null || true)
+dirty=$(git -C "$repo" status --porcelain -- doc/studies cells siklet 2>/dev/null || true)
 [ -z "$dirty" ] || commit="$commit+uncommitted"
 
 num='^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$'
 fails=0
 miss() { echo "FAIL [$corner]: $*"; fails=$((fails + 1)); }
 
-# check NAME: fails unless the log holds exactly one line 'NAME = number'. Runs in this shell, so a miss counts.
+# FIGURE CHECKS
+# check NAME fails unless the log holds exactly one line 'NAME = number'. It must run in this shell,
+# not in a subshell, so that a miss counts.
 check() {
   local lines v
   lines=$(grep -E "^$1 = " "$log" || true)
@@ -33,12 +34,16 @@ check() {
   v=${lines#"$1 = "}
   [[ $v =~ $num ]] || miss "figure $1 unparsed: '$v'"
 }
-# val NAME: the number of a figure that check has passed.
+# number of a figure that check has passed
 val() { grep -E "^$1 = " "$log" | head -1 | sed "s/^$1 = //"; }
 
+# RUN PER CORNER
 for corner in "${corners[@]}"; do
   f0=$fails
-  [[ $corner =~ ^[a-z]{2}$ ]] || { miss "corner name not as in cornerMOSlv.lib (tt, ff, ss, sf, fs)"; continue; }
+  [[ $corner =~ ^[a-z]{2}$ ]] || {
+    miss "corner name not as in cornerMOSlv.lib (tt, ff, ss, sf, fs); usage: $0 [corner ...], default ff tt"
+    continue
+  }
   run=$repo/build/studies/one_trim_code/${corner}_${temp_c}c
   log=$run/one_trim_code.log
   rm -rf "$run"
@@ -52,7 +57,7 @@ for corner in "${corners[@]}"; do
   grep -qx ".lib cornerMOSlv.lib mos_${corner}" "$run/one_trim_code.sp" || { miss "corner line not set"; continue; }
   grep -qx ".param temp_c = ${temp_c}" "$run/one_trim_code.sp" || { miss "temperature line not set"; continue; }
   {
-    echo "deck = docs/studies/one_trim_code.sp"
+    echo "deck = doc/studies/one_trim_code.sp"
     echo "corner = mos_${corner}"
     echo "temp_c = ${temp_c}"
     echo "commit = ${commit}"
@@ -64,7 +69,7 @@ for corner in "${corners[@]}"; do
   (cd "$run" && ngspice -b one_trim_code.sp > one_trim_code.log 2>&1) || rc=$?
   [ "$rc" -eq 0 ] || miss "ngspice exit code $rc"
 
-  # Simulator honesty (DR5): a fallback transient op or failed stepping is never a pass.
+  # simulator log (DR5), where a fallback transient op or failed stepping fails the run
   grep -q 'Transient op started' "$log" && miss "log shows 'Transient op started'"
   grep -qi 'stepping failed' "$log" && miss "log shows failed stepping"
   grep -qi 'error' "$log" && miss "log shows an error: $(grep -i -m1 'error' "$log")"
@@ -87,13 +92,14 @@ for corner in "${corners[@]}"; do
   dv_tran=$(val xcheck_dv_tran_mv)
   i_op=$(val xcheck_i_h_fa_op)
   i_tight=$(val xcheck_i_h_fa_op_abstol1e15)
-  # Two witnesses (architecture, leakage budget): transient droop and op leakage x t / C within 30% plus 0.05 mV.
+  # transient droop against op leakage x t / C, within 30% plus 0.05 mV
   awk -v a="$dv_tran" -v b="$dv_op" 'BEGIN { d = a - b; if (d < 0) d = -d; m = b < 0 ? -b : b; exit !(d <= 0.3 * m + 0.05) }' \
     || miss "transient droop $dv_tran mV against op $dv_op mV"
-  # Default options against abstol = gmin = 1e-15 at the same point: within 1% plus 0.01 fA.
+  # default options against abstol = gmin = 1e-15 at the same point, within 1% plus 0.01 fA
   awk -v a="$i_op" -v b="$i_tight" 'BEGIN { d = a - b; if (d < 0) d = -d; m = b < 0 ? -b : b; exit !(d <= 0.01 * m + 0.01) }' \
     || miss "op current $i_op fA with default options against $i_tight fA with abstol 1e-15"
 
+  # figures and summary table
   grep -E '^[a-z][a-z0-9_]* = ' "$log" > "$run/figures.txt" || true
   echo "[$corner] run folder build/studies/one_trim_code/${corner}_${temp_c}c, commit $commit"
   printf '%-4s %-6s %10s %16s %16s %18s\n' dn_dp vin vos0_mv slope_fa_per_mv i_h_fa_at_code droop_mv_at_code

@@ -1,12 +1,7 @@
 * one_trim_code: does one trim code, found at VIN 0.6 V, keep the hold switch's current into H at zero at every VIN?
-* Study deck, not a bench of a signed-off block. Run by docs/studies/run_one_trim_code.sh, which rewrites the
-* corner (.lib) and temp_c lines in its run folder copy. Figures print as 'name = number' in mV, fA, fA/mV.
-*
-* Inputs:  hold_switch as built (spice/hold_switch.spice in the run folder), kit corner, temperature, VDD.
-* Outputs: per shield level (dn, dp) and VIN: vos0_mv, slope_fa_per_mv, i_h_fa_at_code, droop_mv_at_code;
-*          code = vos0 at VIN 0.6 V of the same shield level; droop = |i_h| x t_hold / c_h.
-* Hold bias: S2 closed (A on SH), bodies on SH, G1 = SH - dn, G2 = SH + dp, Vos = SH - H.
 
+* CORNER AND PARAMETERS
+* run_one_trim_code.sh rewrites the next two lines in its copy of this deck, so keep them as written.
 .lib cornerMOSlv.lib mos_ff
 .param temp_c = 85
 .param vdd = 1.2
@@ -25,22 +20,25 @@
 .csparam vos_step = {vos_step}
 .csparam d_plan = {d_plan}
 .csparam vin_cal = {vin_cal}
-* The kit's .spiceinit sets no option; these are ngspice's defaults, written out so the run states them.
+* The kit's .spiceinit sets no option. These are ngspice's defaults, written out so that the run states them.
 .option gmin=1e-12 abstol=1e-12 reltol=1e-3 vntol=1e-6
 
 .include spice/hold_switch.spice
 
 Vdd vdd 0 {vdd}
 
-* Held bench. Stand-in, study only: an ideal source holds H at VIN; the current it sinks is the net switch current into H.
+* HELD BENCH
+* A stand-in ideal source holds H at VIN, and the current it sinks is the net switch current into H.
+* A is on SH (S2 closed), G1 = SH - dn, G2 = SH + dp and Vos = SH - H.
 Vh_standin h 0 {vin_cal}
 Vsh sh 0 {vin_cal}
 Vdn sh g1 {d_plan}
 Vdp g2 sh {d_plan}
 Xsw sh h sh g1 g2 vdd 0 hold_switch
 
-* Cross-check bench: H_x on an ideal 1 pF, charged to VIN through an ideal switch that opens at 1 us.
-* Stand-ins, study only: Vhx_standin and Sx_standin charge H_x; Eshx_standin is an ideal DDA, SH_x = H_x + vos_x.
+* CROSS-CHECK BENCH
+* H_x is on an ideal 1 pF, charged to VIN by the stand-ins Vhx_standin and Sx_standin through a switch that
+* opens after 1 us. Eshx_standin is an ideal DDA, so SH_x = H_x + vos_x.
 Vhx_standin hx_src 0 {vin_cal}
 Sx_standin hx_src hx ctl_x 0 sw_standin
 .model sw_standin sw vt=0.5 vh=0 ron=1 roff=1e18
@@ -53,13 +51,15 @@ Vdpx g2x shx {d_plan}
 Xswx shx hx shx g1x g2x vdd 0 hold_switch
 
 .control
-* One thread: cktsetup reads num_threads at the first analysis and overrides OMP_NUM_THREADS.
+* One thread, set here because cktsetup reads num_threads at the first analysis and overrides OMP_NUM_THREADS.
 set num_threads=1
+* Figures print as 'name = number' (mV, fA, fA/mV) for the run script.
 echo temp_c = $&temp_c
 echo vdd_v = $&vdd
 
-* Shield levels: the plan's 0.28 V, 10 mV below it, and 0.15 V (the level the rails allow at 1.08 V, VIN 0.8 V).
-* Each level: VIN 0.6 V first (the calibration), then 0.35 and 0.85 V.
+* SHIELD LEVELS AND VIN
+* The levels are 0.28 V, 10 mV below it, and 0.15 V (the level the rails allow at 1.08 V, VIN 0.8 V).
+* Each level runs VIN 0.6 V first, for the calibration, then 0.35 and 0.85 V.
 foreach dnt 028 027 015
   foreach dpt 028 027 015
     let dn = $dnt / 100
@@ -73,7 +73,7 @@ foreach dnt 028 027 015
       let lo = vin - vos_span
       let hi = vin + vos_span
       dc Vsh $&lo $&hi $&vos_step
-      * vos0: where the current into H crosses zero; slope over +/-0.5 mV around it.
+      * vos0 where the current into H crosses zero, and the slope over +/-0.5 mV around it
       meas dc vsh0 when i(vh_standin)=0
       let xa = vsh0 - 0.5e-3
       let xb = vsh0 + 0.5e-3
@@ -86,7 +86,7 @@ foreach dnt 028 027 015
       end
       echo vos0_mv_{$tag}_vin{$vt} = $&vos0_mv
       echo slope_fa_per_mv_{$tag}_vin{$vt} = $&slope
-      * The part keeps VIN 0.6 V's code: Vos held at vos_code, op at that exact point.
+      * The part keeps the code found at VIN 0.6 V, so Vos is held at vos_code for the op.
       let vcode = vin + $vos_code * 1e-3
       alter Vsh dc = $&vcode
       op
@@ -101,7 +101,7 @@ foreach dnt 028 027 015
           set vos_code_plan = "$vos_code"
         end
       end
-      * Shield level moved away from the plan's 0.28 V while the part keeps the plan level's code.
+      * shield level moved off 0.28 V while the part keeps the 0.28 V code
       let vplan = vin + $vos_code_plan * 1e-3
       alter Vsh dc = $&vplan
       op
@@ -111,7 +111,8 @@ foreach dnt 028 027 015
   end
 end
 
-* Untrimmed point (Vos = 0, dn = dp = 0.28 V, VIN 0.6 V): op on the held bench, then the floating 1 pF transient.
+* UNTRIMMED POINT
+* Vos = 0, dn = dp = 0.28 V and VIN 0.6 V, as an op on the held bench and then a transient of the floating 1 pF.
 alter Vdn dc = $&d_plan
 alter Vdp dc = $&d_plan
 alter Vh_standin dc = $&vin_cal
@@ -124,7 +125,7 @@ echo xcheck_dv_op_mv = $&dv_op
 * Vectors stay in their analysis' plot; a variable carries the op figure into the transient's.
 set dv_op_mv = "$&dv_op"
 
-* Steps by count: tmax = t_hold / 1e4.
+* steps by count, tmax = t_hold / 1e4
 let tmax = t_hold / 1e4
 tran $&tmax $&t_hold 0 $&tmax
 meas tran vx_start find v(hx) at=2e-6
@@ -136,7 +137,8 @@ echo xcheck_i_h_fa_tran = $&i_tran
 let err = abs(dv_tran - $dv_op_mv)
 echo xcheck_err_mv = $&err
 
-* Option check (DR5): tighter abstol and gmin at the untrimmed point; the run script greps for failed stepping.
+* OPTION CHECK (DR5)
+* Tighter abstol and gmin at the untrimmed point. The run script greps the log for failed stepping.
 option abstol=1e-15 gmin=1e-15
 op
 let ih0t = i(vh_standin) * 1e15

@@ -1,0 +1,260 @@
+Design review table
+===================
+
+We keep one row per finding: the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. A finding stays open until that test or run exists. "make test" means the
+run on the commit that changed the row, and "signoff run" means ``signoff run signoff/shielded_sh.toml``.
+
+Severity is high where the block would miss a row of the specification or a check would pass a real
+fault, medium where a fault could pass our own tests unseen or a figure would be misread, and low where
+only a test or a claim was missing.
+
+Plan review, DR1 to DR15
+------------------------
+
+The findings are those of the document "Design review of the Siklet plan" (sections Findings and
+Second round). Cases are stated there in full; we give them here in short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR1 DDA input on H leaks through its drain overlap
+     - a 4/1 um input on H with its drain on a 1.05 V fold node puts 905 fA into H at VIN 0.35 V, tt
+     - high
+     - open: no DDA yet. The leakage study budgets the sense device per terminal at every corner and VIN before cell:dda is sized.
+     - none yet
+   * - DR2 the shielded switches alone miss 5 fA at ff
+     - minimum M1 and M2 with gates at SH -/+ 0.28 V draw 50 to 144 fA at ff
+     - high
+     - open: hold_switch is drawn at 0.15/0.13 um. Sizing against ff, dn and dp that the rails reach at 1.08 V and the zero-current trim belong to the leakage study.
+     - study "One trim code at every VIN" (doc/studies/one_trim_code.md): zero current at SH - H of -1.05 mV (ff) and -2.78 mV (tt), 85 C, commit 3f20a34
+   * - DR3 the TG reference cancels itself at VIN 0.85 V, ff
+     - the TG's net current is 8.6 fA at ff, VIN 0.85 V, so the ratio row asks under 0.86 fA of the shielded core
+     - high
+     - open: no TG reference (cell:sh_tg) or ratio bench yet
+     - pending row shielded_sh:spec:droop_ratio_85c
+   * - DR4 hold current may flow into H, and the body-on-VSS fault
+     - with M1's body on VSS the net current falls, so that fault can't fail the droop row
+     - medium
+     - part: the body fault is caught by the isolated-body check and by LVS of the patched layout. The signed droop figure waits for the droop bench.
+     - test_rings_wells.py::test_body_on_vss_fails_the_wells_check; signoff fault hold_body_on_vss_lvs; pending fault:hold_body_on_vss
+   * - DR5 the simulator trap is abstol, not gmin
+     - abstol 1e-20 makes stepping fail and the fallback transient op prints 107 pA for a 2.89 pA gate current
+     - high
+     - open: no bench yet. The hold-bench work picks gmin and abstol together and writes the post script.
+     - the study's runner fails on a transient op or failed stepping (doc/studies/run_one_trim_code.sh)
+   * - DR6 the halved-input fault may not fire
+     - a halved small partner shifts 7.6 mV, inside a 4-sigma trim of about 110 mV
+     - medium
+     - open: no DDA or Monte Carlo bench yet
+     - pending row fault:dda_input_halved
+   * - DR7 re-searching the trim at each VIN hides a residual
+     - 0.35 to 0.85 mV of follower error across VIN at 11 to 32 fA/mV is up to 8 fA
+     - medium
+     - open: no trim search yet. The rule (one code found at VIN 0.6 V and 85 C, then held) is written into the droop rows' pending reasons.
+     - pending rows shielded_sh:spec:droop_85c and droop_ratio_85c
+   * - DR8 CI time and the 10 s row
+     - about 190 hold runs take 24 to 47 min on 8 cores and 95 to 185 min on 2
+     - medium
+     - open: no droop bench yet. The README states the measured time of what runs now.
+     - README, CI budget
+   * - DR9 the 10 s, 27 C stretch row may be out of reach
+     - about 9 fA of gate tunnelling at 27 C, where 1 mV in 10 s needs 0.1 fA
+     - low
+     - open: no droop10 bench yet
+     - pending row stretch:droop_10s_27c
+   * - DR10 kit issues that touch the first cells
+     - public reports of KLayout LVS failing on nBuLay-isolated NMOS, a cap_cmim counted twice by Magic, cap_cmim ignoring m=
+     - medium
+     - handled for hold_cap and hold_switch: both pass signoff drc, lvs and pex and the kit's LVS deck. One cap_cmim line per unit.
+     - signoff run; test_kit_lvs.py; test_capacitor.py::test_extracted_c_h_against_hand
+   * - DR11 the floor bench can't fail as written
+     - an ideal 1 pF charged by .ic with nothing else on H reads 0.000 mV at every corner
+     - high
+     - open: no floor bench yet (the hold-bench work)
+     - pending row shielded_sh:spec:sim_floor
+   * - DR12 an agreeing cross-check prints a negative figure
+     - \|d - p\| - 0.3 \|p\| is -0.394 mV for d = 1.3147 mV and p = 1.3146 mV
+     - medium
+     - open: no droop bench yet. The figure is to be max(0, ...).
+     - pending row shielded_sh:spec:droop_xcheck
+   * - DR13 the ratio measures the stand-in's offset
+     - the ratio runs from 1.6 to 184 on a 0.02 mV choice of stand-in offset at ff, VIN 0.85 V
+     - high
+     - open: no ratio bench yet. The denominator is to be floored at 0.05 mV and the stand-in kept half a trim step off the zero-current point.
+     - pending row shielded_sh:spec:droop_ratio_85c
+   * - DR14 the hold pedestal is larger than the cross-check band
+     - a pedestal of -0.0795 mV counted in the droop gives 0.079 mV of error beyond 30 %
+     - medium
+     - open: no droop bench yet. The window is to start a stated settle time after the hold edge.
+     - pending row shielded_sh:spec:droop_xcheck
+   * - DR15 the 20 fA line and the prediction's C ignore the capacitor corners
+     - 20 fA droops 2.219 mV at bcs, so the line is 18.0 fA there
+     - low
+     - open: no droop bench yet. The prediction is to divide by the corner's extracted C_H.
+     - pending row shielded_sh:spec:droop_85c
+
+What the DR10 runs showed:
+
+- The kit's KLayout LVS deck takes an X line of a kit device for a call of an undefined subcircuit.
+  We write a CDL view (M and C elements) for that deck, and the X-line case stays as a failing
+  comparison in test_kit_lvs.py.
+- The same deck drops every net that reaches no device terminal. In hold_switch that is VDD (the
+  isolation ring) and VSS (the guard rings), so the deck does not compare those two ports. signoff lvs
+  does, and it fails a VDD-to-VSS short (row 1a below).
+- Magic extracts hold_cap's 36 cap_cmim once each, 16 on H and 20 dummies on VSS. With the TopMetal2
+  exit, C_H is 999.42 fF of units plus 37.97 fF of wiring between H and VSS, 1037.39 fF in all, +3.8 %
+  on the hand value (signoff extract on commit f862dfa, run by hand; the test's bound is 10 %). It was
+  1027.24 fF before the exit.
+- Part of the wiring capacitance may count the same fringe field as the model's 40 aF/um perimeter
+  term. This is not settled.
+
+Second review of the plan, cases 1 to 3
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 one trim code per VIN
+     - a bench that searches the trim at each VIN passes a part whose zero-current offset moves with VIN
+     - medium
+     - open: no droop or ratio bench. For the switch alone the offset does not move with VIN, but 10 mV less dp moves the current by 7.9 fA at ff, so the shield levels must not move with VIN.
+     - study "One trim code at every VIN", ff and tt at 85 C, commit 3f20a34; pending rows of droop_85c and droop_ratio_85c
+   * - 2 the SH-biased sense cascode can lock SH at 0 V
+     - power-up with SH at 0 V leaves the cascode off
+     - high
+     - open: no DDA. The start-up rule and the supply-ramp bench are in the pending row.
+     - pending row cell:dda
+   * - 3 loop gain and phase margin at mid-range only
+     - a DDA signed off at VIN 0.6 V alone
+     - medium
+     - open: no DDA or loop bench. Gain and margin are to be the least over VIN 0.35, 0.6 and 0.85 V.
+     - pending rows dda_gain and dda_pm
+
+Review of main at 4d9df4d: layout and checks
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 kit-LVS verdict
+     - SH strapped to VSS in hold_switch (the deck printed FAIL and merged SH and VSS), and both gate Via1 removed (the deck printed "netlists do not match"), both passed; a copy named other than its cell had no database
+     - high
+     - siklet.checks.kitlvs fails on the deck's FAIL summary or error count, on a log with no PASS line, on any unpaired or unmatched circuit, pin, net or device, on a net that joins two labels and on the comparer's errors. The database is looked up under the GDS file's name.
+     - test_kit_lvs.py::test_kit_lvs_fails_on_sh_tied_to_vss, test_kit_lvs_fails_without_gate_vias, and the log and database reader cases
+   * - 1a VDD tied to VSS
+     - a Metal2 strap and two Via2 between the VDD and VSS tracks of hold_switch
+     - medium
+     - none in our check, because the kit's deck purges both nets. signoff lvs fails it ("the ports VDD and VSS are shorted"), run by hand on a copy.
+     - listed miss: test_kit_lvs.py::test_kit_lvs_fails_on_vdd_tied_to_vss (strict xfail)
+   * - 2 H can't leave hold_cap
+     - a closed ring of VSS dummy plates on TopMetal1 around the H mesh, and no TopMetal2 in siklet.kit
+     - high
+     - every active plate carries 2 x 2 TopVia2, and a 3.86 um TopMetal2 stripe over each active column runs from the bottom edge of the cell to the top edge. H's pin is the top end of the first stripe. A column with two top nets is refused.
+     - test_capacitor.py::test_h_pin_reaches_the_cell_edge_on_topmetal2, test_topmetal2_stripes_keep_the_array_symmetric, test_a_column_of_two_top_nets_is_refused, test_exit_vias_shrink_with_the_plate; test_kit_drc.py and test_kit_lvs.py on hold_cap; signoff run
+   * - 3 TopVia1 off Metal5
+     - the Metal5 plate's left edge 0.52 um in leaves 28 of 140 TopVia1 bare (the review counted 30; the four left ties of seven vias give 28 on our copy), and LVS, the dummies check, run_drc.py and signoff drc and lvs all pass it (rerun here on a copy)
+     - medium
+     - a gap of the command's DRC, so the pending row tool:drc_via_landing stands. siklet.checks.vias stands in. It checks Cont, Via1 to Via4, TopVia1 and TopVia2 against both metals with the kit's enclosure and endcap.
+     - test_vias.py on every emitted cell, the Metal5 case, and one via per rule at the limit and one grid step short
+   * - 4 LU filter in the kit-DRC test
+     - LU.a and LU.b results were dropped, and only hold_cap ran
+     - medium
+     - the filter is gone and the test runs on every cell of cells/\*.yaml. Neither cell fires any rule.
+     - test_kit_drc.py
+   * - 5 isolated-well claim
+     - an nBuLay 0.25 um short of the ring passed the wells check
+     - low
+     - the check now claims only the body's tie to the named net. The kit's DRC judges the well and fires nmosi.b on that case.
+     - siklet/checks/wells.py; test_kit_drc.py::test_kit_drc_fails_an_nbulay_short_of_the_ring
+   * - 6 TopMetal2 labels untested
+     - a probe that changed the dummies check's TopMetal2 layer number passed every case
+     - low
+     - hold_cap's H pin is on TopMetal2 alone, so the check must read it. A label moved off the text layer fails.
+     - test_capacitor.py::test_h_label_on_topmetal2_alone_names_the_active_units, test_hold_cap_dummies_pass
+   * - 7 via_stack extend="up"
+     - a pad that grew both ways gave four Metal2 spaces of 0.155 um in hold_switch with every test passing
+     - medium
+     - the pad extents are tested for up, down and both. A bad extend, an upside-down stack and a pad under the via's enclosure are refused.
+     - test_route.py; test_kit_drc.py on hold_switch
+   * - 8 sizing edge cases
+     - cmim_value with a zero side returned 0.51 fF under a probe change, and unit_side's one-unit case was untested
+     - low
+     - tests for zero and negative sides in both positions and for one unit
+     - test_capacitor.py::test_unit_value_refuses_a_side_not_over_zero, test_unit_side_of_one_unit_gives_its_value
+   * - 9 tests wrote into build/
+     - pytest rebuilt hold_cap into build/, the folder that signoff run reads, and the netlist named the recipe by an absolute path
+     - medium
+     - every test builds under its own temporary folder, and the extraction runs in a temporary project copy. Netlists name the recipe by its file name only.
+     - tests/conftest.py; test_capacitor.py::test_extracted_c_h_against_hand; test_netlist.py::test_emitted_files_carry_no_machine_path
+   * - 10 unasserted message
+     - test_two_rings_one_side_short_by_one_fails passed with the unequal-rings branch removed
+     - low
+     - the test asserts the reason and the counts
+     - test_capacitor.py::test_two_rings_one_side_short_by_one_fails
+
+Review of main at 4d9df4d: review table, bad input, tests and style
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 tests of the command's own checks
+     - test_repo.py ran ``signoff lock`` and ``signoff validate``, which ``signoff run`` already does, and a test restated the configuration
+     - low
+     - both tests are gone. The remaining test checks that every cell of cells/\*.yaml is in the configuration with its recipe's pins in order.
+     - test_repo.py::test_every_cell_is_signed_off_with_its_pins
+   * - 2 bad input
+     - non-finite numbers (.nan, .inf, '1e400'), zero, sizes far beyond the kit's range (w: 1e6, value: 1, rows: 100000) and files that are not text ended in tracebacks or in messages that misstated the value. ``w: 1e6`` was read as metres and the build ran out of memory. ``value: 0`` was reported as missing.
+     - medium
+     - siklet.spec refuses each class with the file, the key and the value as written, and a zero value and a missing key now differ. Upper bounds: MOS w and l 10 um and rppd 1000 um (the kit PCells' limits), a cap_cmim side of 75 um (MIM.g), a cap value that the group's units can reach, and 64 rows, columns, fingers or dummies. Only a string with an SI suffix is in metres.
+     - test_spec.py: a case per class, one grid step past each bound, and one ``siklet build`` of 14 bad recipes with hold_switch that writes only hold_switch and prints no traceback
+   * - 3 review table and studies under docs/
+     - the review table was docs/review.md, with no severity, and the specification names doc/design_review.rst
+     - low
+     - this table, with a severity and a test or run for each finding of both repairs. The studies moved to doc/studies and their links followed.
+     - this file
+   * - 4 the study runner's kit
+     - the machine's environment names another kit in PDK, so a hand run of the study deck loads that kit's .spiceinit paths
+     - medium
+     - the runner sets PDK=ihp-sg13g2 itself, and the study's run notes say so and ask the same of every later runner
+     - doc/studies/one_trim_code.md, section "What was run"
+   * - 5 README out of date
+     - the layout listed benches/, which does not exist, and the CI time came from an older commit
+     - low
+     - the README lists what exists and gives the measured CI time of a named commit
+     - README
+   * - 6 house style
+     - header summaries of inputs, outputs, invariants and cases at the top of modules, tests, decks, the Makefile and .ci/run
+     - low
+     - the landed files were reworded: no header summaries, mostly short label comments, and explanations kept only where a number or a kit quirk needs one. No behaviour changed (the same tests pass).
+     - make test
+   * - 7 locked pending rows missing
+     - signoff/pending lacked check:own_rules, run:mc500 and study:crossings, which the locked list had gained
+     - medium
+     - the three rows are in, with the locked reasons
+     - signoff run (lock)

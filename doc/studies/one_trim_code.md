@@ -10,7 +10,10 @@ would move if dn or dp changed with VIN: 10 mV less dp costs 7.9 fA at ff.
 
 ## What was run
 
-- Deck: docs/studies/one_trim_code.sp, run by docs/studies/run_one_trim_code.sh (one run folder per corner).
+- Deck: doc/studies/one_trim_code.sp, run by doc/studies/run_one_trim_code.sh (one run folder per corner).
+- Kit: the runner exports PDK=ihp-sg13g2 itself and copies the kit's .spiceinit into each run folder.
+  The machine's environment names another kit in PDK, and that .spiceinit loads the OSDI models from
+  $PDK_ROOT/$PDK, so a hand run of the deck must set PDK the same way, as must every later runner.
 - Runs: build/studies/one_trim_code/ff_85c and tt_85c; commit 3f20a34, with these three files not yet
   committed; 2026-12-23; ngspice-45, IHP SG13G2 models as installed (cornerMOSlv.lib mos_ff, mos_tt).
   Each run folder's run.txt and figures.txt name the run; the logs stay in build/, never committed.
