@@ -50,7 +50,7 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 
 | run | time | conditions |
 |---|---|---|
-| .ci/run | 77 s on 8 cores | commit f862dfa, a fresh clone with an empty HOME and an empty build/; pytest 225 tests in 68 s, then signoff run (lock, drc, lvs, pex, one fault; no bench yet) |
+| .ci/run | 96 s on 8 cores | commit b9eed86, a fresh clone with an empty HOME and an empty build/: 258 tests (and one listed miss) in 79 s, then signoff run (lock, drc, lvs, pex, one fault; no bench yet) |
 
 - The budget is 60 minutes on 8 cores and 120 on 2. No bench exists yet, so no corner or Monte Carlo
   run is in CI. CI will run 40 samples, and the 500-sample run stays out of it.
