@@ -9,11 +9,12 @@ Severity is high where the block would miss a row of the specification or a chec
 fault, medium where a fault could pass our own tests unseen or a figure would be misread, and low where
 only a test or a claim was missing.
 
-Plan review, DR1 to DR15
+Plan review, DR1 to DR16
 ------------------------
 
-The findings are those of the document "Design review of the Siklet plan" (sections Findings and
-Second round). Cases are stated there in full; we give them here in short.
+DR1 to DR15 are the findings of the document "Design review of the Siklet plan" (sections Findings
+and Second round). Cases are stated there in full, and we give them here in short. DR16 was found
+while the hold benches were built.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +43,13 @@ Second round). Cases are stated there in full; we give them here in short.
    * - DR4 hold current may flow into H, and the body-on-VSS fault
      - with M1's body on VSS the net current falls, so that fault can't fail the droop row
      - medium
-     - part: the body fault is caught by the isolated-body check and by LVS of the patched layout. The signed droop figure waits for the droop bench.
-     - test_rings_wells.py::test_body_on_vss_fails_the_wells_check; signoff fault hold_body_on_vss_lvs; pending fault:hold_body_on_vss
+     - part: the droop bench prints the signed droop beside its magnitude. The body fault is caught by the isolated-body check and by LVS of the patched layout, but not by the droop row: on a patched copy with the droop bench and stand-ins the worst droop is 0.751 mV (fs, VIN 0.85 V), as the finding expected. That miss is listed.
+     - test_rings_wells.py::test_body_on_vss_fails_the_wells_check; signoff fault hold_body_on_vss_lvs; signoff sim droop on the patched copy, run by hand; pending fault:hold_body_on_vss
    * - DR5 the simulator trap is abstol, not gmin
      - abstol 1e-20 makes stepping fail and the fallback transient op prints 107 pA for a 2.89 pA gate current
      - high
-     - open: no bench yet. The hold-bench work picks gmin and abstol together and writes the post script.
-     - the study's runner fails on a transient op or failed stepping (doc/studies/run_one_trim_code.sh)
+     - benches/settings/choose_options.py keeps the lowest pair that agrees with the default options on every terminal current of its survey within 1 % (gmin 1e-18, abstol 1e-20), and every bench uses it. benches/post.py voids a run whose log shows a transient op, failed stepping or a missing or garbled figure. The survey holds every node by a source, so it can't see the trap itself (see DR16).
+     - doc/sim_options.md; tests/cases/test_post.py, test_choose_options.py; test_benches.py::test_missing_figure_voids_run
    * - DR6 the halved-input fault may not fire
      - a halved small partner shifts 7.6 mV, inside a 4-sigma trim of about 110 mV
      - medium
@@ -62,7 +63,7 @@ Second round). Cases are stated there in full; we give them here in short.
    * - DR8 CI time and the 10 s row
      - about 190 hold runs take 24 to 47 min on 8 cores and 95 to 185 min on 2
      - medium
-     - open: no droop bench yet. The README states the measured time of what runs now.
+     - each hold has 1e4 steps at most (tmax = 10 us for 100 ms) with breakpoints at the clock edges. One droop run takes about 2 s in signoff sim on the extracted hold core and 0.5 s of that in ngspice. The 10 s bench is not written yet.
      - README, CI budget
    * - DR9 the 10 s, 27 C stretch row may be out of reach
      - about 9 fA of gate tunnelling at 27 C, where 1 mV in 10 s needs 0.1 fA
@@ -77,28 +78,34 @@ Second round). Cases are stated there in full; we give them here in short.
    * - DR11 the floor bench can't fail as written
      - an ideal 1 pF charged by .ic with nothing else on H reads 0.000 mV at every corner
      - high
-     - open: no floor bench yet (the hold-bench work)
-     - pending row shielded_sh:spec:sim_floor
+     - benches/floor.sp keeps the droop bench whole and adds an ideal 1 pF node sampled to VIN against ground through a stand-in switch, beside a copy of the hold path. In hold the far side of both goes to the rail farther from the node. Every corner and VIN reads at most 0.0002 mV. 20 fA reads 2.0 mV, rshunt=1e12 reads 31 to 79 mV, and default gmin makes the switch's off resistance 1e12 ohm, which reads about 70 mV.
+     - signoff run (sim_floor); signoff fault floor_sees_20fa; test_benches.py floor cases
    * - DR12 an agreeing cross-check prints a negative figure
      - \|d - p\| - 0.3 \|p\| is -0.394 mV for d = 1.3147 mV and p = 1.3146 mV
      - medium
-     - open: no droop bench yet. The figure is to be max(0, ...).
-     - pending row shielded_sh:spec:droop_xcheck
+     - xcheck_err_mv = max(0, \|d - p\| - 0.3 \|p\|). Every corner and VIN prints 0 on the hold core.
+     - signoff run (droop_xcheck); test_benches.py::test_droop_matches_hand_calculation
    * - DR13 the ratio measures the stand-in's offset
      - the ratio runs from 1.6 to 184 on a 0.02 mV choice of stand-in offset at ff, VIN 0.85 V
      - high
-     - open: no ratio bench yet. The denominator is to be floored at 0.05 mV and the stand-in kept half a trim step off the zero-current point.
-     - pending row shielded_sh:spec:droop_ratio_85c
+     - the ratio bench floors the denominator at 0.05 mV, and the calibration puts the stand-in half a trim step (0.1 mV) off the zero-current point found at VIN 0.6 V. On the hold core the least ratio is 13.99 (ff_cold, VIN 0.85 V). The row stays open until the whole block exists.
+     - test_benches.py::test_ratio_at_fast_corner, test_ratio_floors_small_droop; pending row shielded_sh:spec:droop_ratio_85c
    * - DR14 the hold pedestal is larger than the cross-check band
      - a pedestal of -0.0795 mV counted in the droop gives 0.079 mV of error beyond 30 %
      - medium
-     - open: no droop bench yet. The window is to start a stated settle time after the hold edge.
-     - pending row shielded_sh:spec:droop_xcheck
+     - the window starts 50 us after the hold edge, and the step across the edge prints as pedestal_mv (-0.57 to +0.03 mV on the hold core). Moving the edge by three steps leaves the droop unchanged to five digits.
+     - test_benches.py::test_droop_ignores_hold_edge_time
    * - DR15 the 20 fA line and the prediction's C ignore the capacitor corners
      - 20 fA droops 2.219 mV at bcs, so the line is 18.0 fA there
      - low
-     - open: no droop bench yet. The prediction is to divide by the corner's extracted C_H.
-     - pending row shielded_sh:spec:droop_85c
+     - predicted_mv divides by C_H read by an ac analysis of the extracted hold core at the hold bias: 944 fF at bcs, 1043 fF at typ, 1141 fF at wcs.
+     - signoff sim droop; test_benches.py::test_droop_matches_hand_calculation
+
+   * - DR16 the kit's cap_cmim drifts in transient and misreads in op
+     - the 16 cap_cmim units of C_H, alone on a node at 0.6 V, drift 1 to 5 mV in 100 ms in ngspice, and the op current read at H is 33 fA off, at any abstol or reltol. The sign and size change with the step and the method. An ideal capacitor does not drift, so an ideal-capacitor floor can't see it. With abstol 1e-20 the op of such a node does not converge at all.
+     - high
+     - the benches put ground at the held value (VSS at -VIN), so H and the cap's inner nodes sit near 0 V and the rounding across each unit's 55 mohm series resistor is gone (0.000 mV of drift). The droop cross-check is what found it: before the change it read 2.18 mV.
+     - benches/hold_core.inc; test_benches.py::test_droop_matches_hand_calculation (cross-check 0)
 
 What the DR10 runs showed:
 
@@ -130,8 +137,8 @@ Second review of the plan, cases 1 to 3
    * - 1 one trim code per VIN
      - a bench that searches the trim at each VIN passes a part whose zero-current offset moves with VIN
      - medium
-     - open: no droop or ratio bench. For the switch alone the offset does not move with VIN, but 10 mV less dp moves the current by 7.9 fA at ff, so the shield levels must not move with VIN.
-     - study "One trim code at every VIN", ff and tt at 85 C, commit 3f20a34; pending rows of droop_85c and droop_ratio_85c
+     - the hold benches find one code at VIN 0.6 V by op analyses and hold it at every VIN. On the extracted hold core the zero-current offset is the same at all three VIN, and the code saturates at the stand-in's range end where no zero lies inside it (trim_saturated). The shield levels do not move with VIN. The real DDA's input on H is not built.
+     - study "One trim code at every VIN", ff and tt at 85 C, commit 3f20a34; benches/hold_calibrate.inc; signoff sim droop
    * - 2 the SH-biased sense cascode can lock SH at 0 V
      - power-up with SH at 0 V leaves the cascode off
      - high

@@ -1,9 +1,10 @@
+import math
 import os
 import tempfile
 
 import klayout.db as db
 
-from . import arrays, kit, netlist, spec, units
+from . import arrays, kit, netlist, route, spec, units
 from .route import rect, pin, via_stack
 
 UMASK = os.umask(0o022)
@@ -12,6 +13,7 @@ SPACE = 2.2           # between arrays, NBL.d (2.2) and NW.b1 (1.8) for wells of
 TRACK_W = 0.40        # Metal3 track, wide enough for a Via2 pad
 TRACK_PITCH = 0.80
 CHANNEL_GAP = 0.60    # array edge to the first track
+TRACK_METAL = "Metal3"
 
 
 def compose(recipe):
@@ -46,19 +48,21 @@ def compose(recipe):
     x_left, x_right = bbox.left * kit.DBU, bbox.right * kit.DBU
 
     # PINS
-    lone = len(built) == 1 and all(p.edge == "pin" for p in built[0][1].ports)
+    lone = len(built) == 1 and _pins_every_net(built[0][1])
     pinned = set()
     if lone:
         # pins on the lone array's own shapes
         _, b, dx, _, _ = built[0]
         for p in b.ports:
-            x1, y1, x2, y2 = p.box
-            if p.net in pinned:
+            if p.edge != "pin" or p.net in pinned:
                 continue
+            x1, y1, x2, y2 = p.box
             pin(top, p.net, p.metal, x1 + dx, y1, x2 + dx, y2)
             pinned.add(p.net)
     else:
         # one Metal3 track per net below and above the row, each the net's pin
+        _check_stubs(recipe, built)
+        drawn = {}       # net: {metal: Region} of the channels' own shapes
         for edge in ("bottom", "top"):
             nets = []
             for a, b, dx, _, _ in built:
@@ -66,17 +70,28 @@ def compose(recipe):
                     if p.edge == edge and p.net not in nets:
                         nets.append(p.net)
             order = [n for n in recipe.pins if n in nets]
+            stubs = {net: [(p, dx, ab if edge == "bottom" else at) for a, b, dx, ab, at in built
+                           for p in b.ports if p.edge == edge and p.net == net] for net in order}
+            row_edge = y_bot if edge == "bottom" else y_top
+            gap = _channel_gap(edge, order, stubs, row_edge)
             for k, net in enumerate(order):
-                off = CHANNEL_GAP + k * TRACK_PITCH + TRACK_W / 2
-                yc = y_bot - off if edge == "bottom" else y_top + off
-                stubs = [(p, dx, ab if edge == "bottom" else at)
-                         for a, b, dx, ab, at in built for p in b.ports if p.edge == edge and p.net == net]
-                for p, dx, y0 in stubs:
+                off = gap + k * TRACK_PITCH + TRACK_W / 2
+                yc = row_edge - off if edge == "bottom" else row_edge + off
+                scratch = ly.create_cell(f"{recipe.cell}__{net}_{edge}")
+                for p, dx, y0 in stubs[net]:
                     xc = p.x + dx
-                    rect(top, "Metal2", xc - p.w / 2, min(y0, yc), xc + p.w / 2, max(y0, yc))
-                    via_stack(top, xc, yc, "Metal2", "Metal3")
-                pin(top, net, "Metal3", x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
+                    if p.onto:
+                        via_stack(scratch, xc, p.land, p.metal, p.onto)
+                        y0 = p.land
+                    rect(scratch, p.metal, xc - p.w / 2, min(y0, yc), xc + p.w / 2, max(y0, yc))
+                    via_stack(scratch, xc, yc, *_track_stack(p.metal))
+                pin(scratch, net, TRACK_METAL, x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
+                _take(scratch, top, drawn.setdefault(net, {}))
                 pinned.add(net)
+        clash = _clashes(drawn)
+        if clash:
+            raise spec.SpecError(recipe.path, "arrays", f"the channels' stubs and tracks collide: {clash}",
+                                 "stubs of different nets kept their metal's space apart")
     missing = [n for n in recipe.pins if n not in pinned]
     if missing:
         raise spec.SpecError(recipe.path, "pins", f"no array lands on {', '.join(missing)}",
@@ -88,6 +103,93 @@ def compose(recipe):
              "cdl": netlist.cdl(recipe.cell, recipe.pins, devices, recipe.path)}
     notes = {a.name: b.notes for a, b, _, _, _ in built}
     return ly, top, views, notes
+
+
+# CHANNELS
+
+def _pins_every_net(b):
+    return {p.net for p in b.ports} == {p.net for p in b.ports if p.edge == "pin"}
+
+
+def _check_stubs(recipe, built):
+    """Every net of every array must leave on an edge stub that a track can meet."""
+    for a, b, _, _, _ in built:
+        edged = {p.net for p in b.ports if p.edge in ("bottom", "top")}
+        for p in b.ports:
+            if p.edge not in ("bottom", "top", "pin"):
+                raise spec.SpecError(recipe.path, f"arrays.{a.name}", f"port of {p.net} on edge {p.edge!r}",
+                                     "bottom, top or pin")
+            if p.edge == "pin" and p.net not in edged:
+                raise spec.SpecError(recipe.path, f"arrays.{a.name}",
+                                     f"{p.net} leaves {a.name} on a pin only, and a cell of several arrays "
+                                     "joins its arrays on channel tracks", "an array with edge stubs")
+            if p.edge != "pin" and p.metal not in route.METALS:
+                raise spec.SpecError(recipe.path, f"arrays.{a.name}", f"stub of {p.net} on {p.metal}",
+                                     ", ".join(route.METALS))
+            if p.edge != "pin" and p.metal == TRACK_METAL:
+                # a stub on the tracks' own metal would short every track it crosses
+                raise spec.SpecError(recipe.path, f"arrays.{a.name}", f"stub of {p.net} on {TRACK_METAL}",
+                                     f"any metal but {TRACK_METAL}")
+
+
+def _track_stack(metal):
+    """The via stack's (bottom, top) metals between a stub on `metal` and its track."""
+    pair = sorted((metal, TRACK_METAL), key=route.METALS.index)
+    return pair[0], pair[1]
+
+
+def _channel_gap(edge, order, stubs, row_edge):
+    """Row edge to the first track: CHANNEL_GAP, or more where a stub's pads must keep off its array."""
+    gap = CHANNEL_GAP
+    for k, net in enumerate(order):
+        for p, _, y0 in stubs[net]:
+            if not p.clear:
+                continue
+            pads = route.stack_pads(*_track_stack(p.metal))
+            depth = abs(y0 - row_edge) + k * TRACK_PITCH + TRACK_W / 2
+            for metal, keep in p.clear.items():
+                if metal not in pads:
+                    continue
+                _, y1, _, y2 = pads[metal]
+                reach = y2 if edge == "bottom" else -y1
+                gap = max(gap, keep + reach - depth)
+    return math.ceil(gap / kit.GRID - 1e-9) * kit.GRID
+
+
+def _take(scratch, top, regions):
+    """Move a scratch cell's shapes into top, keeping each metal's as a Region; delete the scratch cell."""
+    ly = top.layout()
+    for m in route.METALS:
+        li = route.layer(ly, m)
+        regions[m] = regions.get(m, db.Region()) + db.Region(scratch.shapes(li))
+    for li in ly.layer_indexes():
+        if not scratch.shapes(li).is_empty():
+            top.shapes(li).insert(scratch.shapes(li))
+    ly.delete_cell(scratch.cell_index())
+
+
+def _clashes(drawn):
+    """The first pair of nets whose channel shapes on one metal overlap or sit closer than its space."""
+    nets = sorted(drawn)
+    for m in route.METALS:
+        space = int(round(route.METAL_SPACE[m] / kit.DBU))
+        for i, a in enumerate(nets):
+            ra = drawn[a].get(m, db.Region()).merged()
+            if ra.is_empty():
+                continue
+            for b in nets[i + 1:]:
+                rb = drawn[b].get(m, db.Region()).merged()
+                if rb.is_empty():
+                    continue
+                near = (ra & rb).bbox() if not (ra & rb).is_empty() else None
+                if near is None:
+                    pairs = ra.separation_check(rb, space)
+                    near = pairs.bbox() if not pairs.is_empty() else None
+                if near is not None:
+                    box = near.to_dtype(kit.DBU)
+                    return (f"{a} and {b} on {m} at ({box.left:.3f}, {box.bottom:.3f}; "
+                            f"{box.right:.3f}, {box.top:.3f}) um, under {route.METAL_SPACE[m]} um apart")
+    return ""
 
 
 def build(path, out):

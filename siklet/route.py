@@ -4,13 +4,24 @@ import klayout.db as db
 
 from . import kit
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
+        "TopMetal1": "TopVia2"}
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_ENC = 0.05        # metal end-of-line enclosure on every side, both metals
-METAL_MIN_W = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}
-METAL_MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144}
+# cut size, enclosure by the metal below, enclosure by the metal above
+CUTS = {"Via1": (VIA_SIZE, VIA_ENC, VIA_ENC), "Via2": (VIA_SIZE, VIA_ENC, VIA_ENC),
+        "Via3": (VIA_SIZE, VIA_ENC, VIA_ENC), "Via4": (VIA_SIZE, VIA_ENC, VIA_ENC),
+        "TopVia1": (kit.RULES["TV1.a"], kit.RULES["TV1.c"], kit.RULES["TV1.d"]),
+        "TopVia2": (kit.RULES["TV2.a"], kit.RULES["TV2.c"], kit.RULES["TV2.d"])}
+METAL_MIN_W = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
+               "TopMetal1": kit.RULES["TM1.a"], "TopMetal2": kit.RULES["TM2.a"]}
+METAL_MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144,
+                  "TopMetal1": 0.0, "TopMetal2": 0.0}
+METAL_SPACE = {"Metal1": kit.RULES["M1.b"], "Metal2": kit.RULES["M2.b"], "Metal3": kit.RULES["Mn.b"],
+               "Metal4": kit.RULES["Mn.b"], "Metal5": kit.RULES["M5.b"], "TopMetal1": kit.RULES["TM1.b"],
+               "TopMetal2": kit.RULES["TM2.b"]}
 
 
 def layer(ly, name):
@@ -66,12 +77,15 @@ def _fill(cell, name, x1, y1, x2, y2, size, space):
     return nx * ny
 
 
-def via_stack(cell, x, y, bottom, top, w=None, h=None, extend="both"):
-    """Vias from metal `bottom` up to metal `top` centred at (x, y), each metal padded to its area."""
+def stack_pads(bottom, top, w=None, h=None, extend="both"):
+    """Pads of a via stack from metal `bottom` up to `top` centred at (0, 0): {metal: (x1, y1, x2, y2)}."""
     # A pad short of its minimum area grows 'both' ways, 'down' or 'up'. Grow it towards the side
     # a stub leaves from, so that it stays clear of its neighbours on the other.
     if extend not in ("both", "down", "up"):
         raise ValueError(f"via_stack extend={extend!r}: use 'both', 'down' or 'up'")
+    for m in (bottom, top):
+        if m not in METALS:
+            raise ValueError(f"via_stack: {m!r} is not a metal; allowed: {', '.join(METALS)}")
     i0, i1 = METALS.index(bottom), METALS.index(top)
     if i0 > i1:
         raise ValueError(f"via_stack from {bottom} up to {top}: the bottom metal lies above the top")
@@ -79,21 +93,38 @@ def via_stack(cell, x, y, bottom, top, w=None, h=None, extend="both"):
     h = h or VIA_SIZE + 2 * VIA_ENC
     if min(w, h) < VIA_SIZE + 2 * VIA_ENC - 1e-9:
         raise ValueError(f"via_stack pad {w} x {h} um: under {VIA_SIZE + 2 * VIA_ENC:.2f} um, the via's enclosure")
+    pads = {}
     for k in range(i0, i1 + 1):
         m = METALS[k]
-        pw, ph = max(w, METAL_MIN_W[m]), max(h, METAL_MIN_W[m])
-        lo, hi = y - ph / 2, y + ph / 2
-        if pw * ph < METAL_MIN_AREA[m]:
-            need = 2 * kit.snap(METAL_MIN_AREA[m] / pw / 2 + kit.GRID)
-            if extend == "down":
-                lo = hi - need
-            elif extend == "up":
-                hi = lo + need
-            else:
-                lo, hi = y - need / 2, y + need / 2
-        rect(cell, m, x - pw / 2, lo, x + pw / 2, hi)
+        # each pad holds the cut below it and the cut above it with their own enclosures
+        need = 0.0
+        if k > i0:
+            size, _, enc = CUTS[VIAS[METALS[k - 1]]]
+            need = max(need, size + 2 * enc)
         if k < i1:
-            s = VIA_SIZE / 2
+            size, enc, _ = CUTS[VIAS[m]]
+            need = max(need, size + 2 * enc)
+        pw, ph = max(w, METAL_MIN_W[m], need), max(h, METAL_MIN_W[m], need)
+        lo, hi = -ph / 2, ph / 2
+        if pw * ph < METAL_MIN_AREA[m]:
+            grown = 2 * kit.snap(METAL_MIN_AREA[m] / pw / 2 + kit.GRID)
+            if extend == "down":
+                lo = hi - grown
+            elif extend == "up":
+                hi = lo + grown
+            else:
+                lo, hi = -grown / 2, grown / 2
+        pads[m] = (-pw / 2, lo, pw / 2, hi)
+    return pads
+
+
+def via_stack(cell, x, y, bottom, top, w=None, h=None, extend="both"):
+    """Vias from metal `bottom` up to metal `top` centred at (x, y), each metal padded to its area."""
+    pads = stack_pads(bottom, top, w, h, extend)
+    for m, (x1, y1, x2, y2) in pads.items():
+        rect(cell, m, x + x1, y + y1, x + x2, y + y2)
+        if m != top:
+            s = CUTS[VIAS[m]][0] / 2
             rect(cell, VIAS[m], x - s, y - s, x + s, y + s)
 
 

@@ -5,11 +5,14 @@ import dataclasses
 class Port:
     """A net's landing on an array."""
     net: str
-    edge: str             # 'bottom' or 'top' for a Metal2 stub, 'pin' for a shape that takes the pin
+    edge: str             # 'bottom' or 'top' for a stub to a channel track, 'pin' for a shape that takes the pin
     x: float = 0.0        # stub centre on the array's bounding box
     w: float = 0.0        # stub width
-    metal: str = "Metal2"
+    metal: str = "Metal2" # the stub's metal, or the pin's
     box: tuple = ()       # (x1, y1, x2, y2) on `metal`, for a 'pin' port
+    onto: str = ""        # the array's own metal that the stub climbs onto at y `land`, if not its own
+    land: float = 0.0
+    clear: dict = dataclasses.field(default_factory=dict)   # metal: um that channel pads keep from the edge
 
 
 @dataclasses.dataclass

@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from .. import kit, units
+from .. import kit, route, units
 from ..route import rect
 from ..sizing import capacitor as sizing
 from . import Built, Port
@@ -18,6 +18,7 @@ TV2_PER_SIDE = 2      # TopVia2 per active plate, in x and in y, where the plate
 TIE_CLEAR = 0.60      # dummy tie via kept MIM.b away from its MIM, so no via rule meets the MIM
 MIM_E = 0.60          # MIM.e, TopMetal1 space to MIM
 STRAP_W = kit.RULES["TM1.a"]
+BOTTOM_STUB_METAL = "Metal4"
 
 
 def _um_box(ly, cell, name):
@@ -225,6 +226,32 @@ def compile(ly, array, recipe):
     # bottom plate pin on the Metal5 margin below the bottom row, where no MIM covers it
     ports.append(Port(bottom_net, "pin", metal="Metal5",
                       box=(kit.snap(ax1), kit.snap(ay1), kit.snap(ax2), kit.snap(y0 + my1))))
+
+    # EDGE STUBS
+    # In a cell of several arrays each top-net stripe runs on down to its track on TopMetal2, and
+    # the bottom plate leaves on Metal4 from a Via4 in the Metal5 margin below the bottom row. The
+    # Via4 sits between two columns, where neither a MIM nor a dummy tie is above it, in the two
+    # outer gaps so that the array stays symmetric.
+    tm1 = db.Region(cell.begin_shapes_rec(ly.layer(*kit.LAYERS["TopMetal1"]))).bbox()
+    clear = {"TopMetal1": max(0.0, kit.RULES["TM1.b"] - (tm1.bottom * kit.DBU - bb.bottom)),
+             "Metal5": max(0.0, kit.RULES["M5.b"] - (ay1 - bb.bottom))}
+    for j, net in sorted(columns.items()):
+        xc = x0 + j * px + (tx1 + tx2) / 2
+        ports.append(Port(net, "bottom", kit.snap(xc), stripe_w, metal="TopMetal2", clear=clear))
+    land_y1, land_y2 = ay1, y0 + my1
+    _, pad_y1, _, pad_y2 = route.stack_pads(BOTTOM_STUB_METAL, "Metal5")["Metal5"]
+    if land_y2 - land_y1 < pad_y2 - pad_y1 - 1e-9:
+        raise ValueError(f"array {array.name}: the Metal5 margin of {land_y2 - land_y1:.3f} um below the "
+                         f"bottom row holds no Via4 pad of {pad_y2 - pad_y1:.3f} um")
+    if ncol > 1:
+        gap_x = (px + mx2 - mx1) / 2     # from a MIM's left edge to the middle of the gap on its right
+        xs = sorted({x0 + mx1 + gap_x, x0 + (ncol - 2) * px + mx1 + gap_x})
+    else:
+        xs = [ax1 + reach / 2]
+    for x in xs:
+        ports.append(Port(bottom_net, "bottom", kit.snap(x), route.VIA_SIZE + 2 * route.VIA_ENC,
+                          metal=BOTTOM_STUB_METAL, onto="Metal5", land=kit.snap((land_y1 + land_y2) / 2),
+                          clear=clear))
 
     # NOTES
     bb = cell.dbbox()

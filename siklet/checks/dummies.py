@@ -7,11 +7,14 @@ import klayout.db as db
 from .. import kit
 
 # A top plate's path up from the MIM. TopVia1 meets Metal5 only at the dummy ties, which is how
-# a dummy plate takes the bottom plate's net.
+# a dummy plate takes the bottom plate's net. In a composed cell the nets come down again to the
+# Metal3 tracks that carry the labels, TopMetal2 through the exit stacks and Metal5 through Via4.
 TOP_CONNECT = [("MIM", "Vmim"), ("Vmim", "TopMetal1"), ("TopMetal1", "TopVia1"), ("TopVia1", "Metal5"),
-               ("TopMetal1", "TopVia2"), ("TopVia2", "TopMetal2")]
+               ("TopMetal1", "TopVia2"), ("TopVia2", "TopMetal2"),
+               ("Metal5", "Via4"), ("Via4", "Metal4"), ("Metal4", "Via3"), ("Via3", "Metal3")]
 # labels that name a plate's net
-TEXTS = {"Metal5": ["Metal5.text", "Metal5.pin"], "TopMetal1": ["TopMetal1.text", "TopMetal1.pin"],
+TEXTS = {"Metal3": ["Metal3.text", "Metal3.pin"], "Metal4": ["Metal4.text", "Metal4.pin"],
+         "Metal5": ["Metal5.text", "Metal5.pin"], "TopMetal1": ["TopMetal1.text", "TopMetal1.pin"],
          "TopMetal2": ["TopMetal2.text", "TopMetal2.pin"]}
 SNAP_DBU = 5          # one drawing grid step, the tolerance on the unit pitch
 
@@ -99,7 +102,7 @@ def _check(gds, net, dummy_net, topcell):
                     label_names.add(it.shape().text_string)
                 it.next()
     if net not in label_names:
-        return _fail(gds, f"no label {net} on TopMetal1, TopMetal2 or Metal5: the active units can't be told")
+        return _fail(gds, f"no label {net} on {', '.join(TEXTS)}: the active units can't be told")
 
     units_ = []      # (bbox, kind) with kind 'active' or 'dummy'
     for poly in mim.each():

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from siklet import blocks, kit, spec, units
+from siklet import blocks, kit, route, spec, units
 from siklet.arrays import capacitor as tiler
 from siklet.checks import capvalue, dummies, kitlvs
 from siklet.route import pin
@@ -55,7 +55,8 @@ def _with_pins(ly, b, out):
     top = ly.create_cell("hold_cap")
     top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans()))
     for p in b.ports:
-        pin(top, p.net, p.metal, *p.box)
+        if p.edge == "pin":
+            pin(top, p.net, p.metal, *p.box)
     ly.write(str(out))
     return str(out)
 
@@ -224,7 +225,8 @@ def test_no_dummies_array_builds_and_fails_the_check(recipe, tmp_path):
     del a.nets["dummy"]
     ly = units.new_layout()
     b = tiler.compile(ly, a, recipe)
-    assert len(b.devices) == 16 and all(p.box[3] > p.box[1] for p in b.ports)
+    pins = [p for p in b.ports if p.edge == "pin"]
+    assert len(b.devices) == 16 and pins and all(p.box[3] > p.box[1] for p in pins)
     gds = _with_pins(ly, b, tmp_path / "bare.gds")
     r = dummies.check(str(gds), "H", "VSS", "hold_cap")
     assert not r.ok and "no dummy ring" in r.message, r.message
@@ -456,3 +458,90 @@ def test_exit_vias_shrink_with_the_plate():
     assert tiler.exit_vias(1.9) == (1, kit.RULES["TM2.a"])
     with pytest.raises(ValueError, match="holds no TopVia2"):
         tiler.exit_vias(1.895)
+
+
+# EDGE STUBS FOR A COMPOSED CELL
+
+COMPOSED = ["sh_shielded", "sh_tg_core"]
+
+
+@pytest.fixture(scope="module")
+def composed(tmp_path_factory):
+    """The composed cells that hold the hold_cap array, built into a folder of the test's own."""
+    out = tmp_path_factory.mktemp("composed")
+    return {cell: blocks.build(str(ROOT / "cells" / f"{cell}.yaml"), str(out))[2] for cell in COMPOSED}
+
+
+def test_tiler_offers_edge_stubs_per_net(recipe, built):
+    ly = units.new_layout()
+    b = tiler.compile(ly, spec.load(RECIPE).arrays[0], recipe)
+    bb = b.cell.dbbox()
+    h = [p for p in b.ports if p.net == "H" and p.edge == "bottom"]
+    vss = [p for p in b.ports if p.net == "VSS" and p.edge == "bottom"]
+
+    # one TopMetal2 stub per active column, the stripes' own x and width
+    _, _, stripes = _nets_of(built["gds"], "TopMetal2")
+    assert sorted(p.x for p in h) == sorted(round(s.center().x * kit.DBU, 3) for s, _ in stripes)
+    assert {(p.metal, p.w) for p in h} == {("TopMetal2", 3.86)}
+
+    # The dummy tabs reach the array's edge, so channel pads keep TM1.b off it. The Metal5 plate
+    # stops 0.32 um inside the edge, past M5.b.
+    assert all(p.clear == {"TopMetal1": kit.RULES["TM1.b"], "Metal5": 0.0} for p in h + vss), h + vss
+
+    # VSS climbs from Metal4 onto the Metal5 margin below the bottom row, in the two outer column gaps
+    assert len(vss) == 2 and {(p.metal, p.onto) for p in vss} == {("Metal4", "Metal5")}
+    assert vss[0].x + vss[1].x == pytest.approx(bb.left + bb.right, abs=kit.GRID)
+    box = next(p.box for p in b.ports if p.net == "VSS" and p.edge == "pin")
+    assert all(box[1] < p.land < box[3] for p in vss), (box, vss)
+    mims = db.Region(b.cell.begin_shapes_rec(ly.layer(*kit.LAYERS["MIM"])))
+    ties = db.Region(b.cell.begin_shapes_rec(ly.layer(*kit.LAYERS["TopVia1"])))
+    x1, y1, x2, y2 = route.stack_pads("Metal4", "Metal5")["Metal5"]
+    for p in vss:
+        pad = db.Region(db.DBox(p.x + x1, p.land + y1, p.x + x2, p.land + y2).to_itype(kit.DBU))
+        assert pad.interacting(mims).is_empty() and pad.interacting(ties).is_empty(), p
+
+
+@pytest.mark.parametrize("cell", COMPOSED)
+def test_composed_cell_dummies_pass(composed, cell):
+    gds = composed[cell]
+    r = dummies.check(gds, "H", "VSS", cell)
+    assert r.ok, r.message
+    assert (r.active, r.dummies, r.left, r.right, r.bottom, r.top) == (16, 20, 1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("via", ["Via3", "Via4"])
+@pytest.mark.parametrize("cell", COMPOSED)
+def test_composed_cell_dummies_need_the_path_to_the_metal3_label(composed, cell, via, tmp_path):
+    # the labels sit on the Metal3 tracks only, so without the via the plates are on unlabelled nets
+    ly = db.Layout()
+    ly.read(composed[cell])
+    for name in ("TopMetal1.text", "TopMetal2.text", "Metal5.text"):
+        assert db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(*kit.LAYERS[name]))).is_empty()
+    ly.clear_layer(ly.layer(*kit.LAYERS[via]))
+    gds = tmp_path / f"{cell}_no_{via}.gds"
+    ly.write(str(gds))
+    r = dummies.check(str(gds), "H", "VSS", cell)
+    assert not r.ok and "top plate on an unlabelled net" in r.message, r.message
+
+
+@pytest.mark.parametrize("cell", COMPOSED)
+def test_channel_pads_keep_off_the_tabs_and_the_plate(composed, cell):
+    ly = db.Layout()
+    ly.read(composed[cell])
+    top = ly.cell(cell)
+    arr = next(i for i in top.each_inst() if i.cell.name == f"{cell}_CH")
+    inside, outside = {}, {}
+    for name in ("TopMetal1", "Metal5"):
+        li = ly.layer(*kit.LAYERS[name])
+        inside[name] = db.Region(arr.cell.begin_shapes_rec(li)).transformed(arr.cplx_trans)
+        # the VSS stubs' Metal5 pads inside the array land on the plate by design
+        outside[name] = db.Region(top.shapes(li)).not_interacting(db.Region(arr.bbox()))
+    # four exit stacks, one per active column, each with a TopMetal1 and a Metal5 pad
+    assert outside["TopMetal1"].count() == 4 and outside["Metal5"].count() == 4
+    rules = {"TopMetal1": kit.RULES["TM1.b"], "Metal5": kit.RULES["M5.b"]}
+    for name, space in rules.items():
+        near = outside[name].separation_check(inside[name], int(round(space / kit.DBU)))
+        assert near.is_empty(), f"{name} pads under {space} um from the array's own {name}"
+        assert (outside[name] & inside[name]).is_empty()
+
+

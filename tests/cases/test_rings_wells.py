@@ -410,3 +410,46 @@ def test_wrong_body_net_names_its_well_in_either_order(two_wells, array, wrong, 
     assert not r.ok
     assert len(r.messages) == 1, "\n".join(r.messages)
     assert failing(r, well, f"({array})", f"found {found}", f"expected {wrong}"), "\n".join(r.messages)
+
+
+# COMPOSED CELLS
+
+COMPOSED = ["sh_shielded", "sh_tg_core"]
+
+
+@pytest.mark.parametrize("cell", COMPOSED)
+def test_composed_cell_rings_pass(built, cell):
+    rec = spec.load(ROOT / "cells" / f"{cell}.yaml")
+    expected = expected_rings(rec)
+    assert expected == {"sh_shielded": {"M1": ["ptap", "ntap", "ptap"], "M2": ["ntap", "ptap"]},
+                        "sh_tg_core": {"MN": ["ptap"], "MP": ["ntap", "ptap"]}}[cell]
+    r = check_rings(built / "gds" / f"{cell}.gds", cell, expected)
+    assert r.ok, "\n".join(r.messages)
+    assert len(r.found) == sum(len(k) for k in expected.values()), r.found
+    assert all("closed, contacted" in f for f in r.found), r.found
+
+
+def test_sh_shielded_isolated_body_passes(built):
+    rec = spec.load(ROOT / "cells" / "sh_shielded.yaml")
+    r = check_isolated_bodies(built / "gds" / "sh_shielded.gds", "sh_shielded", rec)
+    assert r.ok, "\n".join(r.messages)
+    assert len(r.found) == 1 and "(M1)" in r.found[0] and "['SH']" in r.found[0], r.found
+
+
+def test_sh_shielded_body_read_from_its_own_track(built):
+    # the recipe moved to VSS while the layout keeps SH, so the check must read the composed cell's taps
+    rec = copy.deepcopy(spec.load(ROOT / "cells" / "sh_shielded.yaml"))
+    next(a for a in rec.arrays if a.name == "M1").nets["A"]["b"] = "VSS"
+    r = check_isolated_bodies(built / "gds" / "sh_shielded.gds", "sh_shielded", rec)
+    assert not r.ok
+    assert failing(r, "p-well 1 at", "(M1)", "found SH", "expected VSS"), "\n".join(r.messages)
+
+
+def test_sh_tg_core_has_no_isolated_well(built):
+    # MN sits in the substrate, so no p-well over nBuLay may turn up
+    rec = spec.load(ROOT / "cells" / "sh_tg_core.yaml")
+    r = check_isolated_bodies(built / "gds" / "sh_tg_core.gds", "sh_tg_core", rec)
+    assert r.ok and r.found == [], (r.messages, r.found)
+    ly = db.Layout()
+    ly.read(str(built / "gds" / "sh_tg_core.gds"))
+    assert db.Region(ly.cell("sh_tg_core").begin_shapes_rec(li(ly, "nBuLay"))).is_empty()

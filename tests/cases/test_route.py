@@ -3,7 +3,8 @@ import re
 import pytest
 
 from siklet import kit, units
-from siklet.route import via_stack
+from siklet.checks.vias import check_vias
+from siklet.route import stack_pads, via_stack
 
 X, Y = 1.0, 2.0
 EDGE = 0.145              # via half-width 0.095 plus the 0.05 endcap enclosure
@@ -122,3 +123,39 @@ def test_a_pad_one_grid_step_under_the_enclosure_is_refused(w, h):
     with pytest.raises(ValueError, match="the via's enclosure"):
         _stack(w=w, h=h)
     _stack(w=0.29, h=0.29)
+
+
+# STACK TO THE TOP METALS
+
+def test_stack_to_topmetal2_pads_hold_each_cut(tmp_path):
+    ly, cell = _stack("Metal3", "TopMetal2")
+    # TopVia1 wants 0.10 of Metal5 and 0.42 of TopMetal1, TopVia2 0.5 of both, TopMetal2 is 2.0 wide
+    sides = {"Metal3": (0.29, 0.51), "Metal4": (0.29, 0.51), "Metal5": (0.62, 0.62), "TopMetal1": (1.9, 1.9),
+             "TopMetal2": (2.0, 2.0)}
+    for metal, (w, h) in sides.items():
+        boxes = _boxes(ly, cell, metal)
+        assert len(boxes) == 1, metal
+        x1, y1, x2, y2 = _um(boxes[0])
+        assert (round(x2 - x1, 6), round(y2 - y1, 6)) == (w, h), metal
+        assert (x1 + x2) / 2 == pytest.approx(X) and (y1 + y2) / 2 == pytest.approx(Y), metal
+    cut_sizes = {"Via3": 0.19, "Via4": 0.19, "TopVia1": kit.RULES["TV1.a"], "TopVia2": kit.RULES["TV2.a"]}
+    for via, size in cut_sizes.items():
+        cuts = _boxes(ly, cell, via)
+        half = size / 2
+        assert len(cuts) == 1 and _um(cuts[0]) == tuple(round(v, 6) for v in (X - half, Y - half, X + half, Y + half))
+    gds = tmp_path / "stack.gds"
+    ly.write(str(gds))
+    r = check_vias(gds, "stack")
+    assert r.ok, r.messages
+    assert r.found == ["Via3: 1", "Via4: 1", "TopVia1: 1", "TopVia2: 1"]
+
+
+def test_stack_pads_match_what_via_stack_draws():
+    ly, cell = _stack("Metal2", "TopMetal1", extend="down")
+    for metal, (x1, y1, x2, y2) in stack_pads("Metal2", "TopMetal1", extend="down").items():
+        assert _um(_boxes(ly, cell, metal)[0]) == tuple(round(v, 6) for v in (X + x1, Y + y1, X + x2, Y + y2))
+
+
+def test_a_stack_on_no_metal_is_refused():
+    with pytest.raises(ValueError, match="'Metal6' is not a metal"):
+        _stack("Metal3", "Metal6")

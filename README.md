@@ -11,9 +11,34 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 |---|---|---|
 | hold_cap | hold capacitor C_H, 1 pF of cap_cmim (4 x 4 units of 6.4 um, one ring of dummies), top plate on H, leaving on TopMetal2 | H VSS |
 | hold_switch | M1 lv nmos in an isolated p-well and M2 lv pmos in an n-well, both 0.15/0.13 um between A and H, bodies on the shield net SH, each in a ptap guard ring | A H SH G1 G2 VDD VSS |
+| sh_shielded | the shielded S/H's hold core: M1, M2 and C_H composed, 3748 um^2 | A H SH G1 G2 VDD VSS |
+| sh_tg_core | the TG reference's core: a minimum lv TG with bodies on the rails, and C_H | A H G1 G2 VDD VSS |
 
-The rest of the block (DDA, bias, clock generator, the S/H top levels) is not built yet. Every part
-not built and every unmet figure is a row of signoff/pending.
+The rest of the block (S1, S2, DDA, bias, clock generator) is not built yet. Every part not built and
+every unmet figure is a row of signoff/pending.
+
+## Benches
+
+The benches in benches/ are plain ngspice decks that `signoff run` simulates on the extracted cells
+at every locked corner, at 85 C, 1.2 V and VIN 0.35, 0.6 and 0.85 V. Until the DDA and the clock
+generator exist, each drives the hold core with stand-ins that live in the deck: an ideal follower
+with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and gate levels.
+
+| bench | what it prints | row |
+|---|---|---|
+| droop | the offset code, op current into H, C_H, pedestal, core droop over 100 ms (signed and magnitude), the op prediction and the cross-check | droop_xcheck |
+| floor | the droop of an ideal 1 pF beside the hold core | sim_floor |
+| ratio | the TG core's droop over the hold core's, the latter floored at 0.05 mV | none yet |
+
+- The calibration finds the zero-current offset at VIN 0.6 V by a dc sweep with H held, puts the
+  stand-in half a trim step (0.1 mV) off it, and holds that code at every VIN.
+- Ground sits at the held value. The kit's cap_cmim has a 55 mohm series resistor, and at 0.35 to
+  0.85 V against ground its rounding gives 1 to 5 mV of false drift per 100 ms on C_H.
+- Every bench runs with gmin=1e-18 abstol=1e-20 (signoff/sim_options.toml, written by
+  benches/settings/choose_options.py, report in doc/sim_options.md). benches/post.py voids a run
+  whose log shows a transient op, failed stepping or a missing or garbled figure.
+- The hold core's droop and ratio print as core_droop_mv and core_droop_ratio, because the droop and
+  ratio rows are about the whole block.
 
 ## Set-up and test
 
@@ -41,7 +66,7 @@ On a fresh machine, from the repository's root:
   ngspice models.
 - KLayout's Python module (`klayout.db`) and PyYAML. The tilers draw through klayout.db.
 - Magic and netgen, which signoff uses for extraction and LVS.
-- ngspice, for the study decks and later the benches.
+- ngspice, which signoff runs for the benches.
 - Python 3.11 or newer with venv, and pytest (make installs it into build/venv).
 
 ## CI budget
@@ -63,6 +88,7 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
       checks/         own layout checks: dummies, rings, wells, vias, C_H by hand, the kit's LVS deck
       sizing/         cap_cmim unit from the kit's model relation
     cells/            array descriptions and block recipes
+    benches/          ngspice decks, their shared stimulus and calibration, the post script, settings/
     signoff/          shielded_sh.toml; shielded_sh.limits.toml and pending come from the lock
     tests/cases/      pytest cases and the inputs we write for them
     tests/faults/     planted faults, as patches applied to a copy
