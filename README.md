@@ -75,10 +75,12 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 
 | run | time | conditions |
 |---|---|---|
-| .ci/run | 96 s on 8 cores | commit b9eed86, a fresh clone with an empty HOME and an empty build/: 258 tests (and one listed miss) in 79 s, then signoff run (lock, drc, lvs, pex, one fault; no bench yet) |
+| .ci/run | 191 s on 8 cores | commit 8faca1d, a fresh clone with an empty HOME and an empty build/: 346 tests (and one listed miss) in 166 s, then signoff run (lock, drc, lvs, pex, the spec rows with 45 bench runs in 9 s, two faults) |
+| one droop run, extracted hold core | 1.6 to 1.8 s | `signoff sim signoff/shielded_sh.toml droop --corner tt --at vin=0.6`, 1e4 steps in the hold, commit 8faca1d, three runs; ngspice itself takes about 0.5 s of it, signoff's extraction the most of the rest |
+| one droop run, hold core schematic | 1.3 to 1.4 s | the same with --schematic |
 
-- The budget is 60 minutes on 8 cores and 120 on 2. No bench exists yet, so no corner or Monte Carlo
-  run is in CI. CI will run 40 samples, and the 500-sample run stays out of it.
+- The budget is 60 minutes on 8 cores and 120 on 2. The three benches run at five corners and three
+  VIN each. No Monte Carlo run is in CI yet. CI will run 40 samples, and the 500-sample run stays out of it.
 - Not measured: a machine with 2 cores.
 
 ## Layout of the repository

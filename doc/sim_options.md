@@ -26,7 +26,7 @@ The default options themselves must give clean logs, or no pair is chosen.
 
 ## Results
 
-Run of commit b43e3e7 with uncommitted changes under benches/ on 2026-12-24 00:11 UTC, ngspice-45: 960 op runs in 25 s on 4 processes.
+Run of commit 8faca1d on 2026-12-24 01:26 UTC, ngspice-45: 960 op runs in 33 s on 4 processes.
 The table gives the worst disagreement of each pair with the default run.
 The largest disagreement of an accepted pair is 0.066 % (ss 0.85 V tgp_g).
 
