@@ -77,6 +77,8 @@ RULES = {
     "V1.c1": 0.05,   # Metal1 endcap enclosure of Via1
     "Vn.c": 0.005,   # Metal(n) enclosure of Via(n)
     "Vn.c1": 0.05,   # Metal(n) endcap enclosure of Via(n)
+    "Mn.a": 0.20,    # Metal(n) width
+    "Mn.d": 0.144,   # Metal(n) area, um^2
     "Mn.b": 0.21,    # Metal(n) space
     "Mn.c": 0.005,   # Metal(n) enclosure of Via(n-1)
     "Mn.c1": 0.05,   # Metal(n) endcap enclosure of Via(n-1)

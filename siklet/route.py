@@ -7,18 +7,19 @@ from . import kit
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
         "TopMetal1": "TopVia2"}
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
+VIA_SIZE = kit.RULES["V1.a"]
+VIA_SPACE = kit.RULES["V1.b"]
 VIA_ENC = 0.05        # metal end-of-line enclosure on every side, both metals
 # cut size, enclosure by the metal below, enclosure by the metal above
 CUTS = {"Via1": (VIA_SIZE, VIA_ENC, VIA_ENC), "Via2": (VIA_SIZE, VIA_ENC, VIA_ENC),
         "Via3": (VIA_SIZE, VIA_ENC, VIA_ENC), "Via4": (VIA_SIZE, VIA_ENC, VIA_ENC),
         "TopVia1": (kit.RULES["TV1.a"], kit.RULES["TV1.c"], kit.RULES["TV1.d"]),
         "TopVia2": (kit.RULES["TV2.a"], kit.RULES["TV2.c"], kit.RULES["TV2.d"])}
-METAL_MIN_W = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
+METAL_MIN_W = {"Metal1": kit.RULES["M1.a"], "Metal2": kit.RULES["M2.a"], "Metal3": kit.RULES["Mn.a"],
+               "Metal4": kit.RULES["Mn.a"], "Metal5": kit.RULES["Mn.a"],
                "TopMetal1": kit.RULES["TM1.a"], "TopMetal2": kit.RULES["TM2.a"]}
-METAL_MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144,
-                  "TopMetal1": 0.0, "TopMetal2": 0.0}
+METAL_MIN_AREA = {"Metal1": kit.RULES["M1.d"], "Metal2": kit.RULES["M2.d"], "Metal3": kit.RULES["Mn.d"],
+                  "Metal4": kit.RULES["Mn.d"], "Metal5": kit.RULES["Mn.d"], "TopMetal1": 0.0, "TopMetal2": 0.0}
 METAL_SPACE = {"Metal1": kit.RULES["M1.b"], "Metal2": kit.RULES["M2.b"], "Metal3": kit.RULES["Mn.b"],
                "Metal4": kit.RULES["Mn.b"], "Metal5": kit.RULES["M5.b"], "TopMetal1": kit.RULES["TM1.b"],
                "TopMetal2": kit.RULES["TM2.b"]}
