@@ -1,4 +1,5 @@
 droop: shielded hold core, sample then a 100 ms hold at vin, stand-in DDA and clocks
+.include $ROOT/benches/trim.inc
 .include $ROOT/benches/hold_core.inc
 
 .control

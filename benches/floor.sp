@@ -1,4 +1,5 @@
 floor: an ideal 1 pF beside the hold core in the droop bench, far side of its element at the opposite rail
+.include $ROOT/benches/trim.inc
 .include $ROOT/benches/hold_core.inc
 
 * FLOOR NODE

@@ -8,14 +8,15 @@ let vss_run = v(vss)
 set vss_run = "$&vss_run"
 let vss_cal = v(vin) - vin_cal
 alter vss dc = $&vss_cal
-dc vvos_standin -6m 6m 0.05m
+let trim_low = -trim_range
+dc vvos_standin $&trim_low $&trim_range 0.05m
 let i_sweep = i(vhold_standin)
 let i_low = i_sweep[0]
 let i_high = i_sweep[length(i_sweep) - 1]
 
 * A zero point outside the range saturates the code at the end with less current.
 if i_low * i_high gt 0
-  let vos0 = 6m - 12m * (abs(i_low) lt abs(i_high))
+  let vos0 = trim_range - 2 * trim_range * (abs(i_low) lt abs(i_high))
   let vos_code = vos0
   let trim_saturated = 1
 else

@@ -1,12 +1,9 @@
 * Stand-ins live here and never in a cell: the DDA is an ideal follower with offset vos, S1 and S2
 * are one ideal driver of A, the clocks and the shielded gate levels are ideal sources.
 
-.param dn=0.28 dp=0.28                        $ shield levels below and above SH in hold
 .param t_sample=10u t_edge=100n t_settle=50u t_window=100m
 .param t_start={t_sample + t_edge + t_settle}
 .param t_stop={t_start + t_window}
-.csparam trim_step=0.2m                       $ the stand-in trim DAC's step; its range is -6 to +6 mV
-.csparam vin_cal=0.6                          $ calibration VIN
 .csparam t_sample={t_sample}
 .csparam t_start={t_start}
 .csparam t_stop={t_stop}

@@ -1,4 +1,5 @@
 ratio: TG reference core beside the shielded hold core, the same bench and VIN
+.include $ROOT/benches/trim.inc
 .include $ROOT/benches/hold_core.inc
 
 * TG REFERENCE

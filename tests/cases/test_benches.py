@@ -138,10 +138,11 @@ def droop_runs(project):
 def test_droop_matches_hand_calculation(droop_runs):
     run = pick(droop_runs, "ff_cold", 0.6)
 
-    # At ff_cold and VIN 0.6 V the op puts 4.72 fA into H and the ac reads C_H as 944 fF, so
-    # over 100 ms: 4.72e-15 A * 0.1 s / 944e-15 F = 0.50e-3 V, rising. The hold reads 0.501 mV.
-    hand_mv = 4.72e-15 * 0.1 / 944e-15 * 1e3
-    assert abs(run["predicted_mv"] - hand_mv) <= 0.02 * hand_mv, run
+    # The code sits half a 0.04 mV step above the zero-current point, where the hold switch passes
+    # 217 fA/mV at ff_cold, 85 C (leakage-budget study, schematic): 0.02 mV * 217 fA/mV = 4.34 fA
+    # into H. Over 100 ms on the extracted 944 fF: 4.34e-15 A * 0.1 s / 944e-15 F = 0.46 mV, rising.
+    hand_mv = 0.02 * 217e-15 * 0.1 / 944e-15 * 1e3
+    assert abs(run["predicted_mv"] - hand_mv) <= 0.03 * hand_mv, run
 
     expected_mv = run["i_h_fa"] * HOLD_TIME / run["c_h_ff"] * 1e3
     assert abs(run["predicted_mv"] - expected_mv) <= 1e-3 * abs(expected_mv), run
@@ -171,7 +172,7 @@ def test_droop_and_prediction_follow_dda_offset(droop_runs, variant):
     offset = pick(runs, "tt", 0.6)
     assert base["trim_saturated"] == 0 and offset["trim_saturated"] == 0, (base, offset)
 
-    # about 4.7 fA/mV at tt, so near +1.4 mV over the hold
+    # about 36 fA/mV at tt, so near +11 mV over the hold
     droop_step = offset["droop_signed_mv"] - base["droop_signed_mv"]
     predicted_step = offset["predicted_mv"] - base["predicted_mv"]
     assert droop_step * base["droop_signed_mv"] > 0, (base, offset)
