@@ -28,22 +28,22 @@ while the hold benches were built.
    * - DR1 DDA input on H leaks through its drain overlap
      - a 4/1 um input on H with its drain on a 1.05 V fold node puts 905 fA into H at VIN 0.35 V, tt
      - high
-     - open: no DDA yet. The leakage study budgets the sense device per terminal at every corner and VIN before cell:dda is sized.
-     - none yet
+     - the H-side input is a bootstrapped lv nmos of 4/1 um in its own isolated p-well, body on source, drain 0.15 V above source. Its gate current is -334 fA at ff and moves by 0.37 fA over VIN, so the trim takes it out; the plain 4/1 um device moves by 4.1 pA. The complementary pair saturates the trim at every corner, and thick oxide misses VIN 0.35 V. The DDA itself is not built, so the row closes with cell:dda.
+     - leakage-budget study (doc/leakage-budget.md, section "Sense-device candidates"), commit 66c7265; cells/decisions/hold.yaml
    * - DR2 the shielded switches alone miss 5 fA at ff
      - minimum M1 and M2 with gates at SH -/+ 0.28 V draw 50 to 144 fA at ff
      - high
-     - open: hold_switch is drawn at 0.15/0.13 um. Sizing against ff, dn and dp that the rails reach at 1.08 V and the zero-current trim belong to the leakage study.
-     - study "One trim code at every VIN" (doc/studies/one_trim_code.md): zero current at SH - H of -1.05 mV (ff) and -2.78 mV (tt), 85 C, commit 3f20a34
+     - M1 and M2 are widened to 1.0/0.13 um and trimmed for zero current at 85 C, with dn = dp = 0.28 V, the most the rails reach at 1.08 V and VIN 0.8 V. With a 0.04 mV step the worst residual is 4.4 fA at ff (0.489 mV). The sizing code refuses dp above 0.28 V and dn above 0.35 V.
+     - leakage-budget study, commit 66c7265; test_hold_sizing.py (bounds); signoff sim droop at ff_cold on the extracted core, 4.27 fA
    * - DR3 the TG reference cancels itself at VIN 0.85 V, ff
      - the TG's net current is 8.6 fA at ff, VIN 0.85 V, so the ratio row asks under 0.86 fA of the shielded core
      - high
-     - open: no TG reference (cell:sh_tg) or ratio bench yet
-     - pending row shielded_sh:spec:droop_ratio_85c
+     - worked first in the study: at the minimum size the TG alone leaks 8.6 fA there, ratio about 2. The TG reference takes the same 1.0/0.13 um switches and the same DDA, whose sense device sits on its hold node, so it leaks 457 fA at ff and VIN 0.85 V by op. The ratio bench on the cores (TG alone) gives a least ratio of 101.9 extracted and 65.6 on the schematic, at ff and VIN 0.85 V. The widening was chosen for the trim. The row stays open until cell:sh_tg exists.
+     - leakage-budget study, section "TG reference and the ratio row", commit 66c7265; ratio bench core_droop_ratio; pending row shielded_sh:spec:droop_ratio_85c
    * - DR4 hold current may flow into H, and the body-on-VSS fault
      - with M1's body on VSS the net current falls, so that fault can't fail the droop row
      - medium
-     - part: the droop bench prints the signed droop beside its magnitude. The body fault is caught by the isolated-body check and by LVS of the patched layout, but not by the droop row: on a patched copy with the droop bench and stand-ins the worst droop is 0.751 mV (fs, VIN 0.85 V), as the finding expected. That miss is listed.
+     - part: the droop bench prints the signed droop beside its magnitude. The body fault is caught by the isolated-body check and by LVS of the patched layout, but not by the droop row: on a patched copy with the droop bench and stand-ins the worst droop is 1.824 mV (fs, VIN 0.35 V) with the 1.0/0.13 um switches, as the finding expected (0.751 mV at 0.15/0.13 um). That miss is listed.
      - test_rings_wells.py::test_body_on_vss_fails_the_wells_check; signoff fault hold_body_on_vss_lvs; signoff sim droop on the patched copy, run by hand; pending fault:hold_body_on_vss
    * - DR5 the simulator trap is abstol, not gmin
      - abstol 1e-20 makes stepping fail and the fallback transient op prints 107 pA for a 2.89 pA gate current
@@ -53,13 +53,13 @@ while the hold benches were built.
    * - DR6 the halved-input fault may not fire
      - a halved small partner shifts 7.6 mV, inside a 4-sigma trim of about 110 mV
      - medium
-     - open: no DDA or Monte Carlo bench yet
-     - pending row fault:dda_input_halved
+     - the halved device is the main-pair partner on SH. Catch condition: a shift above 4 - 1.645 = 2.36 sigma (6.5 mV) fails the yield row. Forty Monte Carlo pairs at tt and 85 C shift by 41.3 mV halved, and every one needs a code outside +/-11.07 mV (yield 0.0, against 1.0 whole). The fault entry waits for the DDA and the yield bench.
+     - leakage-budget study, section "Halved-input fault", commit 66c7265; pending row fault:dda_input_halved
    * - DR7 re-searching the trim at each VIN hides a residual
      - 0.35 to 0.85 mV of follower error across VIN at 11 to 32 fA/mV is up to 8 fA
      - medium
-     - open: no trim search yet. The rule (one code found at VIN 0.6 V and 85 C, then held) is written into the droop rows' pending reasons.
-     - pending rows shielded_sh:spec:droop_85c and droop_ratio_85c
+     - the benches find one code at VIN 0.6 V by op analyses and hold it. In the budget the held code leaves at most 0.23 fA, from the sense device. The DDA's finite gain is the larger term: at 66 dB it moves SH - H by 0.125 mV between VIN 0.6 V and either end, 26 fA at ff (2.9 mV), so the loop gain must reach about 81 dB at ff and 85 C. Open until the DDA exists.
+     - leakage-budget study, section "Trim range, step and calibration", commit 66c7265; pending rows shielded_sh:spec:droop_85c and cell:dda
    * - DR8 CI time and the 10 s row
      - about 190 hold runs take 24 to 47 min on 8 cores and 95 to 185 min on 2
      - medium
@@ -68,8 +68,8 @@ while the hold benches were built.
    * - DR9 the 10 s, 27 C stretch row may be out of reach
      - about 9 fA of gate tunnelling at 27 C, where 1 mV in 10 s needs 0.1 fA
      - low
-     - open: no droop10 bench yet
-     - pending row stretch:droop_10s_27c
+     - out of reach for every candidate by analysis: at 27 C the zero-current point lies beyond the trim range at four of five corners, and the best worst-corner figure over 10 s is 845 mV (bootstrapped 0.5/0.5 um); the decided design gives 1826 mV (fs). First of three recorded attempts. No droop10 bench yet.
+     - leakage-budget study, section "Rows out of reach", commit 66c7265; pending row stretch:droop_10s_27c
    * - DR10 kit issues that touch the first cells
      - public reports of KLayout LVS failing on nBuLay-isolated NMOS, a cap_cmim counted twice by Magic, cap_cmim ignoring m=
      - medium
@@ -88,7 +88,7 @@ while the hold benches were built.
    * - DR13 the ratio measures the stand-in's offset
      - the ratio runs from 1.6 to 184 on a 0.02 mV choice of stand-in offset at ff, VIN 0.85 V
      - high
-     - the ratio bench floors the denominator at 0.05 mV, and the calibration puts the stand-in half a trim step (0.1 mV) off the zero-current point found at VIN 0.6 V. On the hold core the least ratio is 13.99 (ff_cold, VIN 0.85 V). The row stays open until the whole block exists.
+     - the ratio bench floors the denominator at 0.05 mV, and the calibration puts the stand-in half a trim step (0.02 mV of a 0.04 mV step) off the zero-current point found at VIN 0.6 V. On the hold core the least ratio is 101.9 (ff_cold, VIN 0.85 V) with the 1.0/0.13 um switches; it was 13.99 at 0.15/0.13 um. The row stays open until the whole block exists.
      - test_benches.py::test_ratio_at_fast_corner, test_ratio_floors_small_droop; pending row shielded_sh:spec:droop_ratio_85c
    * - DR14 the hold pedestal is larger than the cross-check band
      - a pedestal of -0.0795 mV counted in the droop gives 0.079 mV of error beyond 30 %

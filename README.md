@@ -10,7 +10,7 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 | cell | contents | pins |
 |---|---|---|
 | hold_cap | hold capacitor C_H, 1 pF of cap_cmim (4 x 4 units of 6.4 um, one ring of dummies), top plate on H, leaving on TopMetal2 | H VSS |
-| hold_switch | M1 lv nmos in an isolated p-well and M2 lv pmos in an n-well, both 0.15/0.13 um between A and H, bodies on the shield net SH, each in a ptap guard ring | A H SH G1 G2 VDD VSS |
+| hold_switch | M1 lv nmos in an isolated p-well and M2 lv pmos in an n-well, both 1.0/0.13 um between A and H, bodies on the shield net SH, each in a ptap guard ring | A H SH G1 G2 VDD VSS |
 | sh_shielded | the shielded S/H's hold core: M1, M2 and C_H composed, 3748 um^2 | A H SH G1 G2 VDD VSS |
 | sh_tg_core | the TG reference's core: a minimum lv TG with bodies on the rails, and C_H | A H G1 G2 VDD VSS |
 
@@ -31,7 +31,9 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
 | ratio | the TG core's droop over the hold core's, the latter floored at 0.05 mV | none yet |
 
 - The calibration finds the zero-current offset at VIN 0.6 V by a dc sweep with H held, puts the
-  stand-in half a trim step (0.1 mV) off it, and holds that code at every VIN.
+  stand-in half a trim step (0.02 mV) off it, and holds that code at every VIN. The trim range
+  (+/-11.07 mV), its step (0.04 mV), dn, dp and the calibration VIN come from benches/trim.inc, which
+  `python3 -m siklet.sizing.hold` writes from cells/decisions/hold.yaml.
 - Ground sits at the held value. The kit's cap_cmim has a 55 mohm series resistor, and at 0.35 to
   0.85 V against ground its rounding gives 1 to 5 mV of false drift per 100 ms on C_H.
 - Every bench runs with gmin=1e-18 abstol=1e-20 (signoff/sim_options.toml, written by
@@ -39,6 +41,12 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
   whose log shows a transient op, failed stepping or a missing or garbled figure.
 - The hold core's droop and ratio print as core_droop_mv and core_droop_ratio, because the droop and
   ratio rows are about the whole block.
+
+## Leakage budget
+
+doc/leakage-budget.md budgets every current into H at 85 C, per corner and VIN, and fixes the sense
+device, the switch size, dn, dp and the trim. `python3 doc/studies/leakage_budget.py` reruns it (about
+35 s on 8 cores) and rewrites the tables in doc/studies/leakage_budget/. CI does not rerun it.
 
 ## Set-up and test
 
@@ -88,11 +96,11 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
     siklet/           spec, kit, units, route, rings, netlist, blocks, cli
       arrays/         cap_cmim and single-unit MOS compilers
       checks/         own layout checks: dummies, rings, wells, vias, C_H by hand, the kit's LVS deck
-      sizing/         cap_cmim unit from the kit's model relation
-    cells/            array descriptions and block recipes
+      sizing/         cap_cmim unit, the hold decisions and trim range, the leakage-budget arithmetic
+    cells/            array descriptions and block recipes; decisions/hold.yaml holds the leakage budget's choices
     benches/          ngspice decks, their shared stimulus and calibration, the post script, settings/
     signoff/          shielded_sh.toml; shielded_sh.limits.toml and pending come from the lock
     tests/cases/      pytest cases and the inputs we write for them
     tests/faults/     planted faults, as patches applied to a copy
-    doc/              design_review.rst (the review table) and studies/
+    doc/              design_review.rst (the review table), leakage-budget.md and studies/
     Makefile, pyproject.toml, .ci/run
