@@ -89,6 +89,15 @@ OPTIONS = {"tight": "gmin=1e-15 abstol=1e-15", "default": "gmin=1e-12 abstol=1e-
 
 
 # DECK
+def device_pair(k, names, gates, source, bodies, w, l):
+    """An lv nmos and pmos with drains on H, each through its own 0 V source."""
+    lines = []
+    for name, model, gate, body in zip(names, ("sg13_lv_nmos", "sg13_lv_pmos"), gates, bodies):
+        lines += [f"V{name}_{k} h {name}_{k} 0",
+                  f"X{name.upper()}_{k} {name}_{k} {gate} {source} {body} {model} w={w}u l={l}u ng=1"]
+    return lines
+
+
 def sweep_deck(corner, temp, options):
     mos, cap = CORNERS[corner]
     out = [
@@ -118,12 +127,7 @@ def sweep_deck(corner, temp, options):
     saves = []
     for w, l, dn, dp in switch_benches():
         k = bench_name(w, l, dn, dp)
-        out += [
-            f"Vn_{k} h dn_{k} 0",
-            f"XN_{k} dn_{k} g1_{tag(dn)} sh sh sg13_lv_nmos w={w}u l={l}u ng=1",
-            f"Vp_{k} h dp_{k} 0",
-            f"XP_{k} dp_{k} g2_{tag(dp)} sh sh sg13_lv_pmos w={w}u l={l}u ng=1",
-        ]
+        out += device_pair(k, ("n", "p"), (f"g1_{tag(dn)}", f"g2_{tag(dp)}"), "sh", ("sh", "sh"), w, l)
         saves += [f"i(Vn_{k})", f"i(Vp_{k})"]
 
     out += ["", "* SENSE DEVICES, GATE ON H"]
@@ -153,12 +157,7 @@ def sweep_deck(corner, temp, options):
     out += ["", "* TG REFERENCE, OFF, GATES AND BODIES ON THE RAILS, INPUT SIDE AT VIN"]
     for w, l in tg_sizes():
         k = f"w{tag(w)}_l{tag(l)}"
-        out += [
-            f"Vtn_{k} h tn_{k} 0",
-            f"XTN_{k} tn_{k} vss atg vss sg13_lv_nmos w={w}u l={l}u ng=1",
-            f"Vtp_{k} h tp_{k} 0",
-            f"XTP_{k} tp_{k} vdd atg vdd sg13_lv_pmos w={w}u l={l}u ng=1",
-        ]
+        out += device_pair(k, ("tn", "tp"), ("vss", "vdd"), "atg", ("vss", "vdd"), w, l)
         saves += [f"i(Vtn_{k})", f"i(Vtp_{k})"]
 
     out += [

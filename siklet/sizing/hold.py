@@ -16,15 +16,8 @@ BENCH = ROOT / "benches" / "trim.inc"
 MISMATCH = Path(kit.KIT, "libs.tech", "ngspice", "models", "sg13g2_moslv_mismatch.lib")
 
 
-class DecisionError(ValueError):
+class DecisionError(spec.SpecError):
     """A decision file or kit input that can't be used, named by file and key, with what is allowed."""
-
-    def __init__(self, path, key, problem, allowed=None):
-        self.path, self.key, self.problem, self.allowed = str(path), key, problem, allowed
-        msg = f"{path}: {key}: {problem}"
-        if allowed:
-            msg += f"; allowed: {allowed}"
-        super().__init__(msg)
 
 
 # ALLOWED VALUES

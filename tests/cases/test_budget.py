@@ -326,7 +326,8 @@ def test_sweep_deck_text():
     for vin in VINS:
         assert f"alter vss dc = {-vin}" in deck
         assert f"write sweep_vin{leakage_budget.tag(vin)}.raw" in deck
-    assert "XN_w100_l013_dn028_dp028 dn_w100_l013_dn028_dp028 g1_028 sh sh sg13_lv_nmos w=1.0u l=0.13u ng=1" in deck
+    assert "XN_w100_l013_dn028_dp028 n_w100_l013_dn028_dp028 g1_028 sh sh sg13_lv_nmos w=1.0u l=0.13u ng=1" in deck
+    assert "XTP_w100_l013 tp_w100_l013 vdd atg vdd sg13_lv_pmos w=1.0u l=0.13u ng=1" in deck
 
 
 # COMMITTED TABLES FOLLOW THE DECISIONS
