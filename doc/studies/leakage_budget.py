@@ -449,7 +449,6 @@ def terminal_names():
 # MAIN PAIR MISMATCH AND THE HALVED PARTNER
 MC_SAMPLES = 40
 MC_SEED = 20261224
-MC_VDD = 1.08
 
 
 def mismatch_deck(decided):
@@ -460,7 +459,6 @@ def mismatch_deck(decided):
         ".lib cornerMOSlv.lib mos_tt_mismatch",
         ".temp 85",
         f".option seed={MC_SEED} {OPTIONS['tight']}",
-        f"Vdd vdd 0 {MC_VDD}",
         f"Vin in 0 {VINS[0]}",
     ]
     for kind, partner_w in (("whole", w), ("halved", w / 2)):
