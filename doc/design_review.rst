@@ -265,3 +265,39 @@ Review of main at 4d9df4d: review table, bad input, tests and style
      - medium
      - the three rows are in, with the locked reasons
      - signoff run (lock)
+
+Pair and mirror tilers
+----------------------
+
+What the pair and mirror tilers (siklet/arrays/pair.py, mirror.py) and their checks showed while they
+were built. The cells pair_n, pair_p and mirror_p pass signoff drc, lvs with pins and sizes, and pex.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 patterns whose groups can't share a centroid
+     - AABB, AB and ABAB (and AABB/BBAA/AABB in 2-D) leave each group's centroid off the array's centre, by up to one unit pitch, so a linear gradient parts the groups
+     - medium
+     - siklet.spec refuses them with the offset of each group in unit pitches. Every emitted group then sits on the array's origin, measured from the GDS at 0.000 um.
+     - test_pair.py::test_pattern_that_cannot_be_centred; test_centroid.py::test_every_group_measured_and_centred
+   * - 2 the finger-shift fault
+     - one unit of group A drawn a pitch off its slot with its straps left in place
+     - high
+     - caught twice: signoff lvs of pair_n (A is 12 um wide in the layout against 16 um) and siklet.checks.centroid (A one unit short, centroid at (p/6, q/6), 0.610 and 1.628 um, as worked by hand)
+     - signoff faults pair_finger_shifted_lvs and pair_finger_shifted_centroid; test_centroid.py::test_patched_copy_fails_by_the_hand_offset
+   * - 3 track area
+     - every unit row, dummy rows too, carries a Metal3 track for every net, so that rows share one pitch. pair_p spends 11.9 um of row pitch on 4 um units and is about 25 x 44 um for four active units.
+     - low
+     - kept: an uneven row pitch would move a group's centroid with the rows it sits in. A denser router is later work.
+     - none
+   * - 4 dummies with their own body
+     - a dummy ring on another body net than the units would need a second well
+     - medium
+     - the tiler refuses an array whose units and dummies name more than one body net
+     - test_pair.py::test_dummies_on_another_body

@@ -25,7 +25,7 @@ def compose(recipe):
     built = []
     x = 0.0
     for a in recipe.arrays:
-        comp = arrays.compiler(a.unit)
+        comp = arrays.compiler(a)
         if comp is None:
             raise spec.SpecError(recipe.path, f"{a.name}.unit", f"no array compiler for {a.unit} is built yet",
                                  "sg13_lv_nmos, sg13_lv_pmos, cap_cmim")

@@ -245,6 +245,25 @@ def _farads(x, rounding):
     return f"{rounding(mantissa / step) * step:.6g}{suffix}"
 
 
+def _check_centred(path, key, written, pattern):
+    """Every group's units must have their centroid on the array's centre, so that a linear gradient
+    across the array shifts every group alike."""
+    rows, cols = len(pattern), len(pattern[0])
+    off = {}
+    for r, row in enumerate(pattern):
+        for c, g in enumerate(row):
+            dx, dy = off.get(g, (0, 0))
+            off[g] = (dx + 2 * c - (cols - 1), dy + (rows - 1) - 2 * r)   # in half unit pitches
+    bad = {g: (dx, dy) for g, (dx, dy) in sorted(off.items()) if dx or dy}
+    if bad:
+        counts = {g: sum(row.count(g) for row in pattern) for g in bad}
+        said = ", ".join(f"{g} by ({dx / 2 / counts[g]:g}, {dy / 2 / counts[g]:g}) unit pitches"
+                         for g, (dx, dy) in bad.items())
+        raise SpecError(path, key, f"{written!r} can't be centred: its centroid misses the array's centre for {said}",
+                        "a pattern whose every group is centred, such as ABBA, ABBA/BAAB or CABCCBAC; "
+                        "AABB, AB and ABAB are refused")
+
+
 # RECIPE
 def parse(path, data):
     _keys(path, "", data, RECIPE_KEYS)
@@ -345,6 +364,16 @@ def parse_array(path, where, a, pins):
                             f"{side_lo} um (MIM.a) to {side_hi:g} um (MIM.g)") from None
 
     dummies = _int(path, k("dummies"), a["dummies"], 0, MAX_COUNT)
+
+    # MOS units: per-finger width, and a pattern whose every group is centred
+    if unit in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        finger_w = round(size["w"] / fingers, 6)
+        if finger_w < kit.MIN_SIZE[unit]["w"] - 1e-9 or abs(kit.snap(finger_w) - finger_w) > 1e-9:
+            raise SpecError(path, k("fingers"), f"{fingers} fingers of {size['w']:g} um give {finger_w:g} um "
+                            "per finger", f"a count that leaves at least {kit.MIN_SIZE[unit]['w']} um per finger, "
+                            f"on the {kit.GRID} um grid")
+        if rows * cols > 1:
+            _check_centred(path, k("pattern"), pat, pattern)
 
     # ring and well
     ring = a["ring"]

@@ -56,40 +56,51 @@ SD_PAD = 0.29          # Metal1 and Metal2 square under Via1 on S and D
 GATE_PAD_GAP = 0.18    # M1.b between the S/D pads and the gate pad
 
 
-def mos(ly, device, w, l, name):
-    """One finger of sg13_lv_nmos or sg13_lv_pmos with gate contact and Via1 on S and D."""
+def mos(ly, device, w, l, name, fingers=1):
+    """sg13_lv_nmos or sg13_lv_pmos of `fingers` gates (w is their sum), with one gate contact and
+    Via1 on every source and drain strip."""
     pc = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[device]
-    dev = pcell(ly, pc, {"w": um(w), "l": um(l), "ng": 1})
+    dev = pcell(ly, pc, {"w": um(w), "l": um(l), "ng": fingers})
     cell = ly.create_cell(name)
     cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
     act = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["Activ"]))).bbox()
-    poly = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["GatPoly"]))).bbox()
+    polys = sorted((p.bbox() for p in
+                    db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["GatPoly"]))).merged().each()),
+                   key=lambda b: b.left)
+    if len(polys) != fingers:
+        raise RuntimeError(f"the {pc} PCell drew {len(polys)} gates for ng={fingers}")
     a_top = act.top * kit.DBU
-    gx1, gx2 = poly.left * kit.DBU, poly.right * kit.DBU
-    gxc = (gx1 + gx2) / 2
-    # S and D, where the PCell's contacts sit 0.07 from the Activ ends
+    gx1, gx2 = polys[0].left * kit.DBU, polys[-1].right * kit.DBU
+    gxc = kit.snap((gx1 + gx2) / 2)
+    poly_top = polys[0].top * kit.DBU
+
+    # S and D strips alternate from the left, where the PCell's contacts sit 0.07 from the Activ ends
     m1 = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["Metal1"]))).merged()
     boxes = sorted((p.bbox() for p in m1.each()), key=lambda b: b.left)
-    sx = (boxes[0].left + boxes[0].right) / 2 * kit.DBU
-    dx = (boxes[-1].left + boxes[-1].right) / 2 * kit.DBU
+    if len(boxes) != fingers + 1:
+        raise RuntimeError(f"the {pc} PCell drew {len(boxes)} contact strips for ng={fingers}")
+    strips = [(b.left + b.right) / 2 * kit.DBU for b in boxes]
     yc = a_top / 2
     pad_h = max(SD_PAD, a_top + 0.02)
-    for x in (sx, dx):
+    for x in strips:
         via_stack(cell, x, yc, "Metal1", "Metal2", w=SD_PAD, h=pad_h, extend="down")
-    # gate neck, poly pad with one contact, Metal1 pad
+
+    # gate necks, one poly bar, one contact and a Metal1 pad
     sd_top = yc + pad_h / 2
     m1_y1 = kit.snap(sd_top + GATE_PAD_GAP)
     c_y1 = kit.snap(m1_y1 + 0.09)
     c = kit.RULES["Cnt.a"]
     pad = c + 2 * kit.RULES["Cnt.d"]
-    rect(cell, "GatPoly", gx1, poly.top * kit.DBU - 0.01, gx2, c_y1 - 0.07 + 0.01)
-    rect(cell, "GatPoly", gxc - pad / 2, c_y1 - 0.07, gxc + pad / 2, c_y1 + c + 0.07)
+    for p in polys:
+        rect(cell, "GatPoly", p.left * kit.DBU, poly_top - 0.01, p.right * kit.DBU, c_y1 - 0.07 + 0.01)
+    rect(cell, "GatPoly", min(gx1, gxc - pad / 2), c_y1 - 0.07, max(gx2, gxc + pad / 2), c_y1 + c + 0.07)
     rect(cell, "Cont", gxc - c / 2, c_y1, gxc + c / 2, c_y1 + c)
     m1_y2 = c_y1 + c + 0.15         # room for Via1 above the contact, clear of the S/D Metal2
     rect(cell, "Metal1", gxc - 0.15, m1_y1, gxc + 0.15, m1_y2)
-    terms = {"S": (sx, yc), "D": (dx, yc), "G": (gxc, m1_y2 - 0.17),
+    terms = {"S": (strips[0], yc), "D": (strips[1], yc), "G": (gxc, m1_y2 - 0.17),
+             "S_all": [(x, yc) for x in strips[0::2]], "D_all": [(x, yc) for x in strips[1::2]],
              "gate_top": m1_y2, "sd_bottom": yc - pad_h / 2,
-             "x1": min(0.0, sx - SD_PAD / 2), "x2": max(act.right * kit.DBU, dx + SD_PAD / 2)}
+             "x1": min(0.0, strips[0] - SD_PAD / 2), "x2": max(act.right * kit.DBU, strips[-1] + SD_PAD / 2)}
     return cell, terms
 
 

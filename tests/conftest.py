@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -33,3 +34,18 @@ def built(tmp_path_factory):
             path = out / kind / f"{name}.{kind}"
             assert path.is_file(), f"the build wrote no {kind}/{path.name} for {yaml_path.name}"
     return out
+
+
+def patched_copy(tmp_path, patch, patched_file):
+    """siklet/ and cells/ copied under tmp_path with a planted fault applied; returns the copy's root."""
+    tree = tmp_path / "tree"
+    ignore = shutil.ignore_patterns("__pycache__", "*.pyc")
+    shutil.copytree(ROOT / "siklet", tree / "siklet", ignore=ignore)
+    shutil.copytree(ROOT / "cells", tree / "cells", ignore=ignore)
+    run = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tree,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, f"the planted fault no longer applies:\n{run.stdout}\n{run.stderr}"
+    assert f"patching file {patched_file}" in run.stdout, run.stdout
+    assert not list(tree.rglob("*.rej")), "the patch left rejects"
+    assert "DELIBERATE TEST BUG" in (tree / patched_file).read_text()
+    return tree

@@ -24,11 +24,19 @@ class Built:
     notes: dict = dataclasses.field(default_factory=dict)
 
 
-def compiler(unit):
-    if unit == "cap_cmim":
+def compiler(array):
+    """The module whose compile(ly, array, recipe) draws this array, or None."""
+    if array.unit == "cap_cmim":
         from . import capacitor
         return capacitor
-    if unit in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        from . import mos
-        return mos
+    if array.unit in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        if array.rows * array.columns == 1 and array.dummies == 0 and array.fingers == 1:
+            from . import mos
+            return mos
+        counts = {sum(row.count(g) for row in array.pattern) for g in array.groups()}
+        if len(counts) == 1:
+            from . import pair
+            return pair
+        from . import mirror
+        return mirror
     return None

@@ -22,6 +22,46 @@ def _inner_box(cell):
     return (box.left * d, box.bottom * d, box.right * d, box.top * d)
 
 
+def wells_and_rings(cell, array, recipe, inner):
+    """The body well and guard ring around `inner` (um box); returns (rings inside out, outer box)."""
+    nets = array.nets
+    bodies = {tn["b"] for tn in nets.values()}
+    if len(bodies) != 1:
+        raise SpecError(recipe.path, f"{array.name}.nets", f"bodies on {', '.join(sorted(bodies))}",
+                        "one body net for every unit and dummy of an array, the net of its well")
+    body_net = bodies.pop()
+
+    # An isolated nmos gets a ptap body ring inside an NWell ring over nBuLay, a pmos an NWell with
+    # an ntap body ring. A substrate nmos has no body ring, and its guard ring is its body.
+    rings = []           # inside out, each drops a stub
+    if array.well == "isolated":
+        body, iso = isolated_well(cell, inner, body_net, array.iso_net, BODY_GAP)
+        rings += [body, iso]
+        well_outer = iso.outer
+    elif array.well == "nwell":
+        body = well_around(cell, inner, body_net, BODY_GAP)
+        rings.append(body)
+        well_outer = body.outer
+    else:
+        well_outer = inner
+    if array.ring == "ntap" and array.well != "nwell":
+        raise SpecError(recipe.path, f"{array.name}.ring", "an ntap guard ring needs an NWell to sit in", "ptap")
+    if array.ring != "none":
+        guard = tap_ring(cell, well_outer, array.ring, array.ring_net, GUARD_GAP)
+        rings.append(guard)
+        outer = guard.outer
+    elif rings:
+        outer = rings[-1].outer
+    else:
+        raise SpecError(recipe.path, f"{array.name}.ring", "a substrate nmos needs a guard ring for its body",
+                        "ptap")
+    if array.well == "substrate" and body_net != array.ring_net:
+        key = next(f"nets.{g}.b" for g, tn in nets.items() if tn["b"] == body_net)
+        raise SpecError(recipe.path, f"{array.name}.{key}", "a substrate nmos has its body on the guard ring",
+                        array.ring_net)
+    return rings, outer
+
+
 def compile(ly, array, recipe):
     """One MOS unit in its body well, if any, inside its guard ring."""
     if array.rows * array.columns != 1 or array.fingers != 1:
@@ -35,34 +75,7 @@ def compile(ly, array, recipe):
     cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
     inner = _inner_box(dev)
 
-    # WELL AND RINGS
-    # An isolated nmos gets a ptap body ring inside an NWell ring over nBuLay, a pmos an NWell with
-    # an ntap body ring. A substrate nmos has no body ring, and its guard ring is its body.
-    rings = []           # inside out, each drops a stub
-    if array.well == "isolated":
-        body, iso = isolated_well(cell, inner, nets["b"], array.iso_net, BODY_GAP)
-        rings += [body, iso]
-        well_outer = iso.outer
-    elif array.well == "nwell":
-        body = well_around(cell, inner, nets["b"], BODY_GAP)
-        rings.append(body)
-        well_outer = body.outer
-    else:
-        well_outer = inner
-    if array.ring != "none":
-        guard = tap_ring(cell, well_outer, array.ring, array.ring_net, GUARD_GAP)
-        rings.append(guard)
-        outer = guard.outer
-    elif rings:
-        outer = rings[-1].outer
-    else:
-        raise SpecError(recipe.path, f"{array.name}.ring", "a substrate nmos needs a guard ring for its body",
-                        "ptap")
-    if array.well == "substrate" and nets["b"] != array.ring_net:
-        raise SpecError(recipe.path, f"{array.name}.nets.A.b", "a substrate nmos has its body on the guard ring",
-                        array.ring_net)
-    if array.ring == "ntap" and array.well != "nwell":
-        raise SpecError(recipe.path, f"{array.name}.ring", "an ntap guard ring needs an NWell to sit in", "ptap")
+    rings, outer = wells_and_rings(cell, array, recipe, inner)
 
     # STUBS
     gx, gy = t["G"]

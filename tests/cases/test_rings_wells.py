@@ -1,6 +1,5 @@
 import copy
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,8 @@ import pytest
 from siklet import kit, spec
 from siklet.checks.rings import CONT_GAP_MAX_UM, CheckError, check_rings, expected_rings
 from siklet.checks.wells import check_isolated_bodies
+
+from conftest import patched_copy
 
 ROOT = Path(__file__).resolve().parents[2]
 RECIPE = ROOT / "cells" / "hold_switch.yaml"
@@ -314,16 +315,7 @@ def test_patch_says_it_is_a_test_bug():
 
 
 def test_body_on_vss_fails_the_wells_check(tmp_path, recipe):
-    tree = tmp_path / "tree"
-    ignore = shutil.ignore_patterns("__pycache__", "*.pyc")
-    shutil.copytree(ROOT / "siklet", tree / "siklet", ignore=ignore)
-    shutil.copytree(ROOT / "cells", tree / "cells", ignore=ignore)
-    run = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=tree,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, f"the planted fault no longer applies:\n{run.stdout}\n{run.stderr}"
-    assert "patching file siklet/arrays/mos.py" in run.stdout, run.stdout
-    assert not list(tree.rglob("*.rej")), "the patch left rejects"
-    assert "DELIBERATE TEST BUG" in (tree / "siklet" / "arrays" / "mos.py").read_text()
+    tree = patched_copy(tmp_path, PATCH, "siklet/arrays/mos.py")
     gds = build(tree, "cells/hold_switch.yaml", tree / "build")
     assert check_rings(gds, CELL, expected_rings(recipe)).ok, "the fault must change the body net, not the rings"
     r = check_isolated_bodies(gds, CELL, recipe)

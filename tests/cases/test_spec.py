@@ -242,6 +242,8 @@ def test_size_at_and_past_the_maximum(tmp_path, cell, index, key, bound):
 ])
 def test_count_at_and_past_the_bound(tmp_path, cell, key, lowest):
     d = recipe(cell)
+    if key == "fingers":
+        d["arrays"][0]["w"] = 9.6       # 64 fingers of 0.15 um
     d["arrays"][0][key] = 64
     assert getattr(spec.load(write(tmp_path, d, "at.yaml")).arrays[0], key) == 64
     d["arrays"][0][key] = "@@"

@@ -12,7 +12,16 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 | hold_cap | hold capacitor C_H, 1 pF of cap_cmim (4 x 4 units of 6.4 um, one ring of dummies), top plate on H, leaving on TopMetal2 | H VSS |
 | hold_switch | M1 lv nmos in an isolated p-well and M2 lv pmos in an n-well, both 1.0/0.13 um between A and H, bodies on the shield net SH, each in a ptap guard ring | A H SH G1 G2 VDD VSS |
 | sh_shielded | the shielded S/H's hold core: M1, M2 and C_H composed, 3748 um^2 | A H SH G1 G2 VDD VSS |
-| sh_tg_core | the TG reference's core: a minimum lv TG with bodies on the rails, and C_H | A H G1 G2 VDD VSS |
+| sh_tg_core | the TG reference's core: a 1.0/0.13 um lv TG with bodies on the rails, and C_H | A H G1 G2 VDD VSS |
+| pair_n | lv nmos pair, 4/1 um units of two fingers, ABBA/BAAB, one ring of dummies, ptap guard ring | DA DB GA GB S VSS |
+| pair_p | lv pmos pair, 4/1 um units, ABBA in one row, one ring of dummies, n-well on VDD, ptap guard ring | DA DB GA GB S VDD VSS |
+| mirror_p | lv pmos mirror 1:1:2, 2/2 um units, CABCCBAC, A diode-connected, one ring of dummies | G D1 D2 VDD VSS |
+
+A MOS array of more than one unit is a pair (groups of equal unit count) or a mirror (unequal counts
+on one gate net). Its units sit on one pitch with their gates along y, dummies of the same unit
+ring the pattern, and every unit of a group reaches its nets through straps of the same shape. `w` is
+the unit's total width over its `fingers`. A pattern whose groups don't share the array's centre (AB,
+ABAB, AABB) is refused, and siklet.checks.centroid measures each group's centroid from the GDS.
 
 The rest of the block (S1, S2, DDA, bias, clock generator) is not built yet. Every part not built and
 every unmet figure is a row of signoff/pending.
@@ -95,8 +104,8 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 ## Layout of the repository
 
     siklet/           spec, kit, units, route, rings, netlist, blocks, cli
-      arrays/         cap_cmim and single-unit MOS compilers
-      checks/         own layout checks: dummies, rings, wells, vias, C_H by hand, the kit's LVS deck
+      arrays/         cap_cmim, single MOS, and the pair and mirror compilers
+      checks/         own layout checks: dummies, rings, wells, vias, group centroids, C_H by hand, the kit's LVS deck
       sizing/         cap_cmim unit, the hold decisions and trim range, the leakage-budget arithmetic
     cells/            array descriptions and block recipes; decisions/hold.yaml holds the leakage budget's choices
     benches/          ngspice decks, their shared stimulus and calibration, the post script, settings/
