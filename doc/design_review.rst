@@ -301,3 +301,76 @@ were built. The cells pair_n, pair_p and mirror_p pass signoff drc, lvs with pin
      - medium
      - the tiler refuses an array whose units and dummies name more than one body net
      - test_pair.py::test_dummies_on_another_body
+
+rppd strings
+------------
+
+What the rppd string tiler (siklet/arrays/resistor.py) and its sizing showed while they were built.
+bias_r and rpair pass signoff drc, lvs with pins and sizes, and pex.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 the kit's rppd carries a third terminal
+     - the CDL view wrote rppd as a two-terminal R, which the netlister refused; the kit's model and its LVS deck take both ends and the body
+     - low
+     - every rppd line names the guard ring's net as its body, in the SPICE and CDL views
+     - test_kit_lvs.py on bias_r and rpair
+   * - 2 head resistance in the target
+     - a string sized from the sheet alone would read 2 x 35 ohm per unit high
+     - low
+     - siklet.sizing.resistor reads rsh_rppd (cornerRES.lib) and rzspec (the rppd model) from the kit and solves the unit length with both. The 20/1 um unit gives 5239 ohm, the value the kit's own IO netlist carries. The extracted bias string reads 54.84 kohm against 55.17 kohm by hand.
+     - test_resistor.py::test_unit_resistance_against_the_kit_netlist, test_bias_string_against_squares_and_heads
+   * - 3 strings in one row only
+     - a 2-D pattern (AB/BA) would need links between rows that the serpentine does not draw
+     - low
+     - refused with a named error; the matched pair is ABBA in one row
+     - test_resistor.py::test_strings_in_two_rows
+   * - 4 unit bodies on a half grid step
+     - a solved length odd in grid steps put row centres 5 nm apart in turn
+     - low
+     - each body's centre is placed by a snapped half length, so every row sits on one pitch
+     - test_resistor.py::test_dummies_equal_on_every_side
+   * - 5 links of interleaved strings cross
+     - in ABBA the A link spans both B units, so head-to-head links drawn on Metal1 alone would short the strings
+     - medium
+     - each link rises on Metal1 from its heads to a Metal2 track of its own group above or below the row, so only the track is on Metal2
+     - signoff lvs of rpair; test_resistor.py::test_pair_strings_by_hand_and_equal
+
+Own rule script
+---------------
+
+siklet.checks.rules measures LU.b and the wide-metal spacing rules on every emitted GDS in `make test`,
+beside the kit's deck. Its planted cases run through the kit's deck too (run_drc.py, the latchup,
+metal1, metaln and topmetal2 tables).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 the deck misses spaces between two wide lines
+     - Metal1 12 um lines 0.4 um apart over 20 um; Metal3 20 um lines 0.4 um apart; Metal1 and Metal2 0.5 um lines 0.2 um apart; TopMetal2 6 um lines 4.995 um apart; a notch inside one Metal2 shape. signoff drc passed a copy of rpair with the first of these drawn in.
+     - high
+     - none in the deck, which we don't edit. Our script finds each, and it runs on every emitted GDS. Pending row tool:drc_wide_between_wide.
+     - test_rules.py (the deck's cases are listed misses); signoff drc on the planted copy, run by hand
+   * - 2 the deck's LU.b reads whole areas and one PWell
+     - an N+ area from 19.005 to 21.005 um of its only tie passes, as does one tie outside an isolated well serving N+ inside it
+     - high
+     - our script measures every portion of N+ to a tie of its own well, and stands in. Pending row tool:drc_lub_whole_area.
+     - test_rules.py; signoff drc on the planted copy, run by hand
+   * - 3 no emitted cell comes near either rule
+     - worst LU.b is 13.59 um (pair_n); no line is wider than 10 um; the widest-line spaces sit at 0.3 to 0.55 um where the limit is 0.22 or 0.24 um
+     - low
+     - none needed
+     - test_rules.py::test_emitted_cell_passes

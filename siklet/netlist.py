@@ -4,7 +4,7 @@ import os
 # The kit's KLayout LVS deck reads such a line as a call of an undefined subcircuit, so the CDL view
 # writes each device as its M, C or R element.
 CDL_ELEMENT = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C", "rppd": "R"}
-TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 2}
+TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}   # rppd: both ends and the body
 
 
 def subckt(cell, pins, devices, source):

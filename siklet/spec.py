@@ -6,6 +6,7 @@ import yaml
 
 from . import kit
 from .sizing import capacitor as sizing
+from .sizing import resistor as resistor_sizing
 
 
 class SpecError(ValueError):
@@ -55,8 +56,8 @@ MAX_SIZE = {
 # array builds in about a second, and kit DRC and LVS time grows with the unit count.
 MAX_COUNT = 64
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"\s*([0-9.eE+-]+)\s*([fpnum]?)\s*")
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+NUMBER = re.compile(r"\s*([0-9.eE+-]+)\s*([fpnumk]?)\s*")
 YAML_INF = re.compile(r"[-+]?\.inf", re.IGNORECASE)
 
 
@@ -316,14 +317,23 @@ def parse_array(path, where, a, pins):
 
     # value
     value = 0.0
+    said_value = {"cap_cmim": "a capacitance above zero, in F or with f p n u m (1p)",
+                  "rppd": "a resistance above zero of group A's string, in ohm or with k (25k)"}.get(unit, "")
     if "value" in a:
-        value = _num(path, k("value"), a["value"], 1.0, "a capacitance in F, or with f p n u m (1p)")
+        if not said_value:
+            raise SpecError(path, k("value"), f"is set for {unit}", "w and l")
+        value = _num(path, k("value"), a["value"], 1.0, said_value)
         if value <= 0:
-            raise SpecError(path, k("value"), f"{_shown(a['value'])} is not above zero",
-                            "a capacitance above zero, in F or with f p n u m (1p)")
+            raise SpecError(path, k("value"), f"{_shown(a['value'])} is not above zero", said_value)
     if unit == "cap_cmim":
         if "value" not in a and len(size) < 2:
             raise SpecError(path, k("value"), "is missing", "a cap_cmim array needs value, or both w and l")
+    elif unit == "rppd":
+        if "w" not in size:
+            raise SpecError(path, k("w"), "is missing", "a value in um")
+        if ("value" in a) == ("l" in size):
+            raise SpecError(path, k("l" if "value" in a else "value"), "is set with the other" if "value" in a
+                            else "is missing", "an rppd array takes l or value, not both")
     elif len(size) < 2:
         raise SpecError(path, k("w" if "w" not in size else "l"), "is missing", "a value in um")
 
@@ -364,6 +374,24 @@ def parse_array(path, where, a, pins):
                             f"{side_lo} um (MIM.a) to {side_hi:g} um (MIM.g)") from None
 
     dummies = _int(path, k("dummies"), a["dummies"], 0, MAX_COUNT)
+
+    # rppd: the unit length that group A's string value asks for
+    if unit == "rppd" and value:
+        units_a = sum(row.count("A") for row in pattern)
+        if not units_a:
+            raise SpecError(path, k("pattern"), f"{pat!r} has no unit of group A", "a pattern with A")
+        try:
+            l_unit = resistor_sizing.unit_length(value / units_a, size["w"])
+        except ValueError as e:
+            l_unit = None
+            why = str(e)
+        lo, hi = kit.MIN_SIZE[unit]["l"], MAX_SIZE[unit]["l"]
+        if l_unit is None or not lo <= l_unit <= hi:
+            got = why if l_unit is None else f"{units_a} units of {size['w']:g} um would each be {l_unit:g} um long"
+            raise SpecError(path, k("value"), f"{_shown(a['value'])} is out of reach: {got}",
+                            f"a value whose units are {lo} to {hi:g} um long; change the unit count or w")
+    if unit == "rppd" and rows * cols > 1:
+        _check_centred(path, k("pattern"), pat, pattern)
 
     # MOS units: per-finger width, and a pattern whose every group is centred
     if unit in ("sg13_lv_nmos", "sg13_lv_pmos"):

@@ -49,3 +49,24 @@ def patched_copy(tmp_path, patch, patched_file):
     assert not list(tree.rglob("*.rej")), "the patch left rejects"
     assert "DELIBERATE TEST BUG" in (tree / patched_file).read_text()
     return tree
+
+
+def build_recipe(tmp_path, data):
+    """`siklet build` of a recipe mapping written to tmp_path; returns (completed run, recipe path, out)."""
+    path = tmp_path / f"{data['cell']}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    out = tmp_path / "out"
+    run = subprocess.run([sys.executable, "-m", "siklet", "build", "--out", str(out), str(path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    return run, path, out
+
+
+def refused(tmp_path, data, key, *words):
+    """The build fails naming the file and the key, and writes nothing for the cell."""
+    run, path, out = build_recipe(tmp_path, data)
+    assert run.returncode != 0, run.stdout
+    assert str(path) in run.stderr and key in run.stderr, run.stderr
+    for w in words:
+        assert w in run.stderr, run.stderr
+    assert not list(out.rglob(f"{data['cell']}.*")), list(out.rglob("*"))
+    return run.stderr

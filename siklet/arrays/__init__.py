@@ -29,6 +29,9 @@ def compiler(array):
     if array.unit == "cap_cmim":
         from . import capacitor
         return capacitor
+    if array.unit == "rppd":
+        from . import resistor
+        return resistor
     if array.unit in ("sg13_lv_nmos", "sg13_lv_pmos"):
         if array.rows * array.columns == 1 and array.dummies == 0 and array.fingers == 1:
             from . import mos

@@ -24,8 +24,8 @@ class Result:
         return self.ok
 
 
-def read_cell(gds_path, cell):
-    """The layout and its named cell; CheckError on a missing or unreadable file or cell."""
+def read_layout(gds_path):
+    """The layout of a file; CheckError on a missing or unreadable file."""
     path = os.fspath(gds_path)
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
@@ -34,6 +34,13 @@ def read_cell(gds_path, cell):
         ly.read(path)
     except RuntimeError as e:
         raise CheckError(f"{path}: can't be read as a layout: {e}") from None
+    return ly
+
+
+def read_cell(gds_path, cell):
+    """The layout and its named cell; CheckError on a missing or unreadable file or cell."""
+    path = os.fspath(gds_path)
+    ly = read_layout(path)
     if not ly.has_cell(cell):
         names = ", ".join(sorted(c.name for c in ly.each_cell())) or "none"
         raise CheckError(f"{path}: no cell {cell!r}; cells: {names}")

@@ -1,6 +1,3 @@
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 import yaml
@@ -10,7 +7,7 @@ from siklet.checks import kitlvs
 from siklet.checks.rings import check_rings, expected_rings
 from siklet.checks.wells import check_isolated_bodies
 
-from conftest import ROOT
+from conftest import ROOT, build_recipe, refused
 from test_kit_drc import kit_drc
 
 NEW_CELLS = ["pair_n", "pair_p", "mirror_p"]
@@ -18,26 +15,6 @@ NEW_CELLS = ["pair_n", "pair_p", "mirror_p"]
 
 def recipe(cell):
     return yaml.safe_load((ROOT / "cells" / f"{cell}.yaml").read_text())
-
-
-def build(tmp_path, data, name):
-    path = tmp_path / f"{name}.yaml"
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    out = tmp_path / "out"
-    run = subprocess.run([sys.executable, "-m", "siklet", "build", "--out", str(out), str(path)],
-                         cwd=ROOT, capture_output=True, text=True)
-    return run, path, out
-
-
-def refused(tmp_path, data, key, *words):
-    """The build fails naming the file and the key, and writes nothing for the cell."""
-    run, path, out = build(tmp_path, data, data["cell"])
-    assert run.returncode != 0, run.stdout
-    assert str(path) in run.stderr and key in run.stderr, run.stderr
-    for w in words:
-        assert w in run.stderr, run.stderr
-    assert not list(out.rglob(f"{data['cell']}.*")), list(out.rglob("*"))
-    return run.stderr
 
 
 def layer(ly, name):
@@ -104,7 +81,7 @@ def test_mirror_one_to_four_builds_and_passes_the_kit_decks(tmp_path):
     a["nets"] = {"A": {"d": "G", "g": "G", "s": "VDD", "b": "VDD"}, "B": {"d": "D1", "g": "G", "s": "VDD", "b": "VDD"},
                  "dummy": a["nets"]["dummy"]}
     d["pins"] = ["G", "D1", "VDD", "VSS"]
-    run, _, out = build(tmp_path, d, "mirror_1to4")
+    run, _, out = build_recipe(tmp_path, d)
     assert run.returncode == 0, run.stderr
     lines = (out / "spice" / "mirror_1to4.spice").read_text()
     assert lines.count("XMM_A") == 1 and lines.count("XMM_B") == 4
@@ -124,7 +101,7 @@ def test_isolated_pair_has_its_body_on_the_named_net(tmp_path):
     for g in a["nets"].values():
         g["b"] = "SB"
     a["nets"]["dummy"] = {"d": "SB", "g": "SB", "s": "SB", "b": "SB"}
-    run, path, out = build(tmp_path, d, "pair_iso")
+    run, path, out = build_recipe(tmp_path, d)
     assert run.returncode == 0, run.stderr
     r = spec.load(path)
     assert expected_rings(r) == {"MN": ["ptap", "ntap", "ptap"]}
@@ -220,12 +197,12 @@ def test_mirror_of_two_gate_nets(tmp_path):
 
 def test_a_refused_build_keeps_what_was_built(tmp_path):
     good = recipe("pair_p")
-    run, _, out = build(tmp_path, good, "pair_p")
+    run, _, out = build_recipe(tmp_path, good)
     assert run.returncode == 0, run.stderr
     before = {p: p.read_bytes() for p in out.rglob("pair_p.*")}
     assert len(before) == 3
     bad = recipe("pair_p")
     bad["arrays"][0]["pattern"] = "AABB"
-    run, _, _ = build(tmp_path, bad, "pair_p")
+    run, _, _ = build_recipe(tmp_path, bad)
     assert run.returncode != 0
     assert {p: p.read_bytes() for p in out.rglob("pair_p.*")} == before

@@ -16,8 +16,12 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 | pair_n | lv nmos pair, 4/1 um units of two fingers, ABBA/BAAB, one ring of dummies, ptap guard ring | DA DB GA GB S VSS |
 | pair_p | lv pmos pair, 4/1 um units, ABBA in one row, one ring of dummies, n-well on VDD, ptap guard ring | DA DB GA GB S VDD VSS |
 | mirror_p | lv pmos mirror 1:1:2, 2/2 um units, CABCCBAC, A diode-connected, one ring of dummies | G D1 D2 VDD VSS |
+| bias_r | the beta multiplier's bias resistor, one string of six 1 x 35.3 um rppd units (55.17 kohm), one ring of dummies, ptap guard ring as the body; the recipe is written by `python3 -m siklet.sizing.bias` | RP RN VSS |
+| rpair | two matched rppd strings of two 1/10 um units each, ABBA, one ring of dummies, ptap guard ring | RA1 RA2 RB1 RB2 VSS |
 
-A MOS array of more than one unit is a pair (groups of equal unit count) or a mirror (unequal counts
+An rppd array joins each group's units head to head into one string in a single row. Its `value` is
+group A's string resistance, from which the unit length is solved with the kit's sheet and head
+resistance. A MOS array of more than one unit is a pair (groups of equal unit count) or a mirror (unequal counts
 on one gate net). Its units sit on one pitch with their gates along y, dummies of the same unit
 ring the pattern, and every unit of a group reaches its nets through straps of the same shape. `w` is
 the unit's total width over its `fingers`. A pattern whose groups don't share the array's centre (AB,
@@ -38,6 +42,7 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
 | droop | the offset code, op current into H, C_H, pedestal, core droop over 100 ms (signed and magnitude), the op prediction and the cross-check | droop_xcheck |
 | floor | the droop of an ideal 1 pF beside the hold core | sim_floor |
 | ratio | the TG core's droop over the hold core's, the latter floored at 0.05 mV | none yet |
+| rstring | the resistance of bias_r and of both rpair strings | none; tests/cases/test_resistor.py compares it with the hand figure |
 
 - The calibration finds the zero-current offset at VIN 0.6 V by a dc sweep with H held, puts the
   stand-in half a trim step (0.02 mV) off it, and holds that code at every VIN. The trim range
@@ -70,6 +75,10 @@ On a fresh machine, from the repository's root:
 - `make test` runs pytest on tests/cases, then `signoff run signoff/shielded_sh.toml`. It fails on a
   failing test, on pytest collecting no test, and on a sign-off that ends SIGNOFF FAIL or SIGNOFF ERROR.
   The tests build into temporary folders of their own and never into build/.
+- Our own rule script, `python3 -m siklet.checks.rules build/gds/*.gds`, measures LU.b and the
+  wide-metal spacing rules beside the kit's deck, which misses some of them (pending rows tool:drc_*).
+  `make test` runs it on every emitted GDS, and `python3 -m siklet.checks.centroid GDS RECIPE` measures
+  the group centroids and dummies of a pair or mirror.
 - `make clean` removes build/.
 - CI runs `.ci/run`, which installs the Debian packages it calls where missing, runs `make test` and
   prints signoff/pending.
@@ -104,9 +113,9 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 ## Layout of the repository
 
     siklet/           spec, kit, units, route, rings, netlist, blocks, cli
-      arrays/         cap_cmim, single MOS, and the pair and mirror compilers
+      arrays/         cap_cmim, single MOS, pair, mirror and rppd string compilers
       checks/         own layout checks: dummies, rings, wells, vias, group centroids, C_H by hand, the kit's LVS deck
-      sizing/         cap_cmim unit, the hold decisions and trim range, the leakage-budget arithmetic
+      sizing/         cap_cmim unit, rppd length, the beta multiplier's resistor, the hold decisions and trim range, the leakage-budget arithmetic
     cells/            array descriptions and block recipes; decisions/hold.yaml holds the leakage budget's choices
     benches/          ngspice decks, their shared stimulus and calibration, the post script, settings/
     signoff/          shielded_sh.toml; shielded_sh.limits.toml and pending come from the lock
