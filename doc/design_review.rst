@@ -374,3 +374,21 @@ metal1, metaln and topmetal2 tables).
      - low
      - none needed
      - test_rules.py::test_emitted_cell_passes
+
+Builds at once
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 the kit's PCell library collides with itself
+     - it writes preprocessed modules under fixed names in the temporary folder and deletes them, so two builds at once break each other (No such file ... pnpMPA_code_pre.py). signoff builds its faults' copies at the same time, and two fault builds failed that way in CI on e798f41.
+     - high
+     - siklet.units gives each load of the library a temporary folder of its own
+     - test_compose.py::test_builds_at_once_do_not_collide (fails three runs in three without the fix); signoff faults

@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -21,7 +23,14 @@ def library():
                 raise RuntimeError(f"{p} does not exist: the kit's KLayout PCells are missing")
             if p not in sys.path:
                 sys.path.append(p)
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        # The kit writes preprocessed PCell modules under fixed names in the temporary folder, so two
+        # builds that load it at once overwrite each other's. Each load gets a folder of its own.
+        shared, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="siklet_pcells_")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = shared
         _LIB = db.Library.library_by_name("SG13_dev")
         if _LIB is None:
             raise RuntimeError("the kit's PCell library SG13_dev did not register")

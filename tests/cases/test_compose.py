@@ -1,4 +1,6 @@
 import collections
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -206,3 +208,15 @@ def test_composed_tracks_follow_the_pin_order(built):
     above = sorted((t for t in texts if t.y > 0), key=lambda t: t.y)
     assert [t.string for t in below] == ["A", "H", "SH", "VDD", "VSS"]
     assert [t.string for t in above] == ["G1", "G2"]
+
+
+# BUILDS AT ONCE
+def test_builds_at_once_do_not_collide(tmp_path):
+    # The kit's PCell library writes preprocessed modules under fixed names in the temporary folder;
+    # signoff builds its faults' copies at the same time, and such builds used to break each other.
+    runs = [subprocess.Popen([sys.executable, "-m", "siklet", "build", "--out", str(tmp_path / str(k)),
+                              "cells/pair_n.yaml", "cells/hold_switch.yaml"], cwd=ROOT,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for k in range(6)]
+    for run in runs:
+        out, err = run.communicate(timeout=300)
+        assert run.returncode == 0, err
