@@ -60,7 +60,13 @@ With a real 0.04 mV DAC the code lands up to half a step from the zero, and the 
 | sf | 1000 | 71.5 | 1.47 | 0.147 | 2 |
 | fs | 1000 | 30.8 | 0.73 | 0.073 | 2 |
 
-The worst corner is ff at every VIN, 0.489 mV, which also meets the 5 fA design target. Candidates and corners are in doc/studies/leakage_budget/candidates.csv.
+The worst corner is ff at every VIN, and at 0.489 mV it also meets the 5 fA design target. At ff, with the code found at VIN 0.6 V held and set half a step to either side:
+
+| VIN V | current at the zero code, fA | worse half-step residual, fA | droop over 100 ms on 901 fF, mV |
+|---|---|---|---|
+| 0.35 | +0.187 | +4.407 | 0.489 |
+| 0.6 | 0.000 | -4.222 | 0.468 |
+| 0.85 | -0.187 | -4.409 | 0.489 | Candidates and corners are in doc/studies/leakage_budget/candidates.csv.
 
 The extracted hold core gives the same residual. `signoff sim` of the droop bench (files of commit 66c7265) at ff_cold and VIN 0.6 V prints 4.27 fA and 0.450 mV on the extracted netlist, and on the schematic its zero point is -2.0446 mV, the study's switch-alone figure to five digits. The extracted zero point is -1.32 mV. The extracted netlist gives the devices their drawn diffusion areas (0.34 um^2 and 2.68 um each side) in place of the model's pre-layout values, and we have not traced which term moves the zero. The trim absorbs it.
 
