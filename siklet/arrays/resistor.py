@@ -145,6 +145,5 @@ def compile(ly, array, recipe):
     ports.append(Port(array.ring_net, "bottom", guard.m1_left_x, STUB_W))
 
     notes = {"outer": guard.outer, "rings": [(guard.kind, guard.net, guard.activ)], "unit": (w, l),
-             "groups": {g: len(s) for g, s in groups.items()}, "pitch": (pitch_x, pitch_y),
-             "ohms": {g: len(s) * sizing.unit_ohms(w, l) for g, s in groups.items()}}
+             "groups": {g: len(s) for g, s in groups.items()}, "pitch": (pitch_x, pitch_y)}
     return Built(cell, devices, ports, notes)
