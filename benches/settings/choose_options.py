@@ -200,7 +200,7 @@ When gmin and source stepping both fail, ngspice falls back to a transient op th
 ## Survey
 
 The deck benches/settings/hold_core_survey.sp holds the hold core at its hold bias and is run as an op at 85 C.
-M1 (sg13_lv_nmos) and M2 (sg13_lv_pmos), both 0.15/0.13 um, have their drains on H, sources on A and bodies on SH, with A = SH = H - 1 mV, G1 = SH - 0.28 V and G2 = SH + 0.28 V.
+M1 (sg13_lv_nmos) and M2 (sg13_lv_pmos), both 1.0/0.13 um, have their drains on H, sources on A and bodies on SH, with A = SH = H - 1 mV, G1 = SH - 0.28 V and G2 = SH + 0.28 V.
 A minimum lv transmission gate is off (nmos gate and body at 0 V, pmos gate and body at 1.2 V) with both sides at VIN.
 One cap_cmim of 6.4 x 6.4 um sits between VIN and ground.
 Each terminal is fed through a 0 V source, which gives {FIGURES} currents per run.

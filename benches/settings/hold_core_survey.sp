@@ -24,26 +24,26 @@ Vm1d h  m1d 0
 Vm1g g1 m1g 0
 Vm1s a  m1s 0
 Vm1b sh m1b 0
-XM1 m1d m1g m1s m1b sg13_lv_nmos w=0.15u l=0.13u
+XM1 m1d m1g m1s m1b sg13_lv_nmos w=1u l=0.13u
 
 Vm2d h  m2d 0
 Vm2g g2 m2g 0
 Vm2s a  m2s 0
 Vm2b sh m2b 0
-XM2 m2d m2g m2s m2b sg13_lv_pmos w=0.15u l=0.13u
+XM2 m2d m2g m2s m2b sg13_lv_pmos w=1u l=0.13u
 
 * TG REFERENCE, OFF, BOTH SIDES AT VIN
 Vtnd h   tnd 0
 Vtng 0   tng 0
 Vtns h   tns 0
 Vtnb 0   tnb 0
-XTN tnd tng tns tnb sg13_lv_nmos w=0.15u l=0.13u
+XTN tnd tng tns tnb sg13_lv_nmos w=1u l=0.13u
 
 Vtpd h   tpd 0
 Vtpg vdd tpg 0
 Vtps h   tps 0
 Vtpb vdd tpb 0
-XTP tpd tpg tps tpb sg13_lv_pmos w=0.15u l=0.13u
+XTP tpd tpg tps tpb sg13_lv_pmos w=1u l=0.13u
 
 * HOLD CAPACITOR UNIT
 Vcp h cp 0
