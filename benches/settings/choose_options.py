@@ -201,7 +201,7 @@ When gmin and source stepping both fail, ngspice falls back to a transient op th
 
 The deck benches/settings/hold_core_survey.sp holds the hold core at its hold bias and is run as an op at 85 C.
 M1 (sg13_lv_nmos) and M2 (sg13_lv_pmos), both 1.0/0.13 um, have their drains on H, sources on A and bodies on SH, with A = SH = H - 1 mV, G1 = SH - 0.28 V and G2 = SH + 0.28 V.
-A minimum lv transmission gate is off (nmos gate and body at 0 V, pmos gate and body at 1.2 V) with both sides at VIN.
+A 1.0/0.13 um lv transmission gate is off (nmos gate and body at 0 V, pmos gate and body at 1.2 V) with both sides at VIN.
 One cap_cmim of 6.4 x 6.4 um sits between VIN and ground.
 Each terminal is fed through a 0 V source, which gives {FIGURES} currents per run.
 The deck is run at the process corners tt, ss, ff, sf and fs, at VIN = 0.35, 0.6 and 0.85 V, which makes 15 runs for each set of options.
