@@ -9,8 +9,8 @@ When gmin and source stepping both fail, ngspice falls back to a transient op th
 ## Survey
 
 The deck benches/settings/hold_core_survey.sp holds the hold core at its hold bias and is run as an op at 85 C.
-M1 (sg13_lv_nmos) and M2 (sg13_lv_pmos), both 0.15/0.13 um, have their drains on H, sources on A and bodies on SH, with A = SH = H - 1 mV, G1 = SH - 0.28 V and G2 = SH + 0.28 V.
-A minimum lv transmission gate is off (nmos gate and body at 0 V, pmos gate and body at 1.2 V) with both sides at VIN.
+M1 (sg13_lv_nmos) and M2 (sg13_lv_pmos), both 1.0/0.13 um, have their drains on H, sources on A and bodies on SH, with A = SH = H - 1 mV, G1 = SH - 0.28 V and G2 = SH + 0.28 V.
+A 1.0/0.13 um lv transmission gate is off (nmos gate and body at 0 V, pmos gate and body at 1.2 V) with both sides at VIN.
 One cap_cmim of 6.4 x 6.4 um sits between VIN and ground.
 Each terminal is fed through a 0 V source, which gives 18 currents per run.
 The deck is run at the process corners tt, ss, ff, sf and fs, at VIN = 0.35, 0.6 and 0.85 V, which makes 15 runs for each set of options.
@@ -26,19 +26,19 @@ The default options themselves must give clean logs, or no pair is chosen.
 
 ## Results
 
-Run of commit 8faca1d on 2026-12-24 01:26 UTC, ngspice-45: 960 op runs in 33 s on 4 processes.
+Run of commit 3c85ffa on 2026-12-24 03:54 UTC, ngspice-45: 960 op runs in 30 s on 4 processes.
 The table gives the worst disagreement of each pair with the default run.
-The largest disagreement of an accepted pair is 0.066 % (ss 0.85 V tgp_g).
+The largest disagreement of an accepted pair is 0 % (tt 0.35 V m1_d).
 
 | gmin \ abstol | 1e-12 | 1e-13 | 1e-14 | 1e-15 | 1e-16 | 1e-17 | 1e-18 | 1e-19 | 1e-20 |
 |---|---|---|---|---|---|---|---|---|---|
-| 1e-12 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
-| 1e-13 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
-| 1e-14 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
-| 1e-15 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
-| 1e-16 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
-| 1e-17 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
-| 1e-18 | 0 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % | 0.066 % |
+| 1e-12 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| 1e-13 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| 1e-14 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| 1e-15 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| 1e-16 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| 1e-17 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
+| 1e-18 | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % | 0 % |
 
 No pair was rejected.
 
