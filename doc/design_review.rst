@@ -337,16 +337,16 @@ bias_r and rpair pass signoff drc, lvs with pins and sizes, and pex.
      - low
      - each body's centre is placed by a snapped half length, so every row sits on one pitch
      - test_resistor.py::test_dummies_equal_on_every_side
-   * - 6 the square-law relation in moderate inversion
-     - R = 2 (1 - 1/sqrt(K)) / gm, with gm of M1 from the kit's models at 1 uA, tt and 27 C, gives 55.17 kohm; a transistor-level beta multiplier (M2 four times M1, a 1:1 pmos mirror of 4/2 um) with that R settles at 1.27 uA
-     - medium
-     - open: the relation is the one the cell is sized by, and its error at gm/ID of 18 /V is 27 %. The bias cell's issue must set R by simulation of the cell, with the relation as its start.
-     - test_resistor.py::test_beta_multiplier_runs_near_its_current (within 30 %); pending row cell:beta_bias
    * - 5 links of interleaved strings cross
      - in ABBA the A link spans both B units, so head-to-head links drawn on Metal1 alone would short the strings
      - medium
      - each link rises on Metal1 from its heads to a Metal2 track of its own group above or below the row, so only the track is on Metal2
      - signoff lvs of rpair; test_resistor.py::test_pair_strings_by_hand_and_equal
+   * - 6 the square-law relation in moderate inversion
+     - R = 2 (1 - 1/sqrt(K)) / gm, with gm of M1 from the kit's models at 1 uA, tt and 27 C, gives 55.17 kohm; a transistor-level beta multiplier (M2 four times M1, a 1:1 pmos mirror of 4/2 um) with that R settles at 1.27 uA
+     - medium
+     - open: the relation is the one the cell is sized by, and its error at gm/ID of 18 /V is 27 %. The bias cell's issue must set R by simulation of the cell, with the relation as its start.
+     - test_resistor.py::test_beta_multiplier_runs_near_its_current (within 30 %); pending row cell:beta_bias
 
 Own rule script
 ---------------
