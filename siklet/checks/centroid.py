@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .. import kit
 from ..spec import SpecError, load
-from .rings import CheckError, read_cell
+from .rings import CheckError, flat_copy, read_cell
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DUMMY = "dummy"
@@ -244,10 +244,7 @@ def check_centroids(gds_path, recipe_path):
                                       "so nothing was measured"])
     frames = {a.name: placement(ly, top, a.name, gds_path) for a in arrays}
 
-    # a flat copy, so that every probed net carries the top cell's labels
-    flat = ly.cell(ly.add_cell(f"{top.name}__flat"))
-    flat.copy_tree(top)
-    flat.flatten(True)
+    flat = flat_copy(ly, top)
     l2n, sd, poly = extract(ly, flat)
 
     messages, reports = [], {}

@@ -47,6 +47,14 @@ def read_cell(gds_path, cell):
     return ly, ly.cell(cell)
 
 
+def flat_copy(ly, top):
+    """A new cell holding top's whole tree flattened, so that every net carries the top's labels."""
+    flat = ly.cell(ly.add_cell(f"{top.name}__flat"))
+    flat.copy_tree(top)
+    flat.flatten(True)
+    return flat
+
+
 # GEOMETRY
 
 def region(ly, top, name):

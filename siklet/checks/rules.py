@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import math
 import os
 import sys
@@ -255,6 +256,8 @@ def check_rules(gds_path, cell=None):
         cell = names[0]
     ly, top = read_cell(gds_path, cell)
 
+    # each layer is merged once; the checks only derive new regions from these
+    @functools.cache
     def region(name):
         return db.Region(top.begin_shapes_rec(ly.layer(*kit.LAYERS[name]))).merged()
 

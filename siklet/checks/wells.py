@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import kit
-from .rings import CheckError, Result, box_um, device_boxes, gates_of, read_cell
+from .rings import CheckError, Result, box_um, device_boxes, flat_copy, gates_of, read_cell
 
 METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 
@@ -41,9 +41,7 @@ def check_isolated_bodies(gds_path, cell, recipe):
     # Only the body's tie is checked, not how the well is built. An nBuLay drawn short of the ring
     # passes here, so the kit's DRC must judge the well itself.
     ly, top = read_cell(gds_path, cell)
-    flat = ly.cell(ly.add_cell(f"{cell}__flat"))
-    flat.copy_tree(top)
-    flat.flatten(True)
+    flat = flat_copy(ly, top)
     boxes = device_boxes(ly, top, [a.name for a in recipe.arrays])
     l2n, circuit, ptap = _extract(ly, flat)
 
