@@ -9,19 +9,14 @@ import sys
 import tempfile
 from pathlib import Path
 
-import yaml
-
 from .. import kit, spec
 from . import resistor
+from .decisions import DecisionError, read_decisions
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT = ROOT / "cells" / "decisions" / "bias.yaml"
 RECIPE = ROOT / "cells" / "bias_r.yaml"
 KEYS = {"current": None, "ratio": None, "nmos": ("w", "l"), "resistor": ("w", "max_l", "dummies")}
-
-
-class DecisionError(spec.SpecError):
-    """A bias decision that can't be used, named by file and key, with what is allowed."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,33 +33,7 @@ class Bias:
 
 # READING
 def load(path=DEFAULT):
-    try:
-        data = yaml.load(Path(path).read_text(encoding="utf-8"), Loader=spec._Loader)
-    except OSError as e:
-        raise DecisionError(path, "(file)", f"can't be read: {e.strerror}") from None
-    except yaml.YAMLError as e:
-        raise DecisionError(path, "(file)", f"is not valid YAML: {getattr(e, 'problem', e)}") from None
-    if not isinstance(data, dict):
-        raise DecisionError(path, "(file)", "must be a mapping", ", ".join(KEYS))
-    for key in data:
-        if key not in KEYS:
-            raise DecisionError(path, key, "is not a known key", ", ".join(KEYS))
-    raw = {}
-    for key, sub in KEYS.items():
-        if key not in data:
-            raise DecisionError(path, key, "is missing", "a value is required")
-        if sub is None:
-            raw[key] = data[key]
-            continue
-        if not isinstance(data[key], dict):
-            raise DecisionError(path, key, "must be a mapping", ", ".join(sub))
-        for s in data[key]:
-            if s not in sub:
-                raise DecisionError(path, f"{key}.{s}", "is not a known key", ", ".join(sub))
-        for s in sub:
-            if s not in data[key]:
-                raise DecisionError(path, f"{key}.{s}", "is missing", "a value is required")
-            raw[f"{key}.{s}"] = data[key][s]
+    raw = read_decisions(path, KEYS)
 
     def number(key, lo, hi, unit):
         allowed = f"{lo:g} to {hi:g} {unit}"

@@ -6,18 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-import yaml
-
 from .. import kit, spec
+from .decisions import DecisionError, read_decisions
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT = ROOT / "cells" / "decisions" / "hold.yaml"
 BENCH = ROOT / "benches" / "trim.inc"
 MISMATCH = Path(kit.KIT, "libs.tech", "ngspice", "models", "sg13g2_moslv_mismatch.lib")
-
-
-class DecisionError(spec.SpecError):
-    """A decision file or kit input that can't be used, named by file and key, with what is allowed."""
 
 
 # ALLOWED VALUES
@@ -68,39 +63,7 @@ class Decisions:
 # READING
 def load(path=DEFAULT):
     """Read and check the hold decisions; raise DecisionError naming the file and the key."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except OSError as e:
-        raise DecisionError(path, "(file)", f"can't be read: {e.strerror}") from None
-    except UnicodeDecodeError:
-        raise DecisionError(path, "(file)", "is not UTF-8 text") from None
-    try:
-        data = yaml.load(text, Loader=spec._Loader)
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        where = f"line {mark.line + 1}" if mark else "(file)"
-        raise DecisionError(path, where, f"is not valid YAML: {getattr(e, 'problem', e)}") from None
-
-    # sections and keys
-    if not isinstance(data, dict):
-        raise DecisionError(path, "(file)", f"must be a mapping, not {spec._shown(data)}", ", ".join(KEYS))
-    for section in data:
-        if section not in KEYS:
-            raise DecisionError(path, section, "is not a known section", ", ".join(KEYS))
-    raw = {}
-    for section, keys in KEYS.items():
-        block = data.get(section)
-        if section not in data:
-            raise DecisionError(path, section, "is missing", ", ".join(keys))
-        if not isinstance(block, dict):
-            raise DecisionError(path, section, f"must be a mapping, not {spec._shown(block)}", ", ".join(keys))
-        for key in block:
-            if key not in keys:
-                raise DecisionError(path, f"{section}.{key}", "is not a known key", ", ".join(keys))
-        for key in keys:
-            if key not in block:
-                raise DecisionError(path, f"{section}.{key}", "is missing", "a value is required")
-            raw[f"{section}.{key}"] = block[key]
+    raw = read_decisions(path, KEYS)
 
     def number(key, lo=0.0, hi=math.inf, unit="V", why="", scale=1.0):
         if hi == math.inf:
