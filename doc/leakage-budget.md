@@ -106,7 +106,22 @@ Switch alone, dn = dp = 0.28 V, 85 C (switch.csv):
 
 Levels at W = 1.0 um, ff slope in fA/mV: dp = 0.20, 0.23 and 0.28 V give 809, 477 and 217 (dn = 0.28 V). dn = 0.35 V gives 192 but puts G1 on VSS at VIN 0.35 V. We keep dn = dp = 0.28 V. The sizing code refuses dp above VDD - VIN at 1.08 V and 0.8 V (0.28 V) and dn above 0.35 V.
 
-Note that dp = 0.28 V leaves G2 exactly at VDD at 1.08 V and VIN 0.8 V, so the gate-level generator must reach the rail there. A level that falls 10 mV short costs about 8 fA at ff (one-trim-code study).
+Note that dp = 0.28 V leaves G2 exactly at VDD at 1.08 V and VIN 0.8 V, so the gate-level generator must reach the rail there.
+
+What a level that moves costs is read at each corner's zero-current point of the 1.0/0.13 um switch, with dp and dn each moved 5 mV to either side. The run is doc/studies/level_cost.py at commit b4fb67a on 2026-12-24, at 85 C and VIN 0.6 V, with the tight options and ngspice's defaults agreeing on every current within 1 % + 0.2 fA. Its table is leakage_budget/level_cost.csv.
+
+| corner | zero, SH - H mV | SH - H, fA/mV | G2 - SH, fA/mV | G1 - SH, fA/mV |
+|---|---|---|---|---|
+| ff | -2.045 | 217.0 | 8.10 | -0.63 |
+| tt | -3.264 | 35.6 | 1.68 | -0.23 |
+| ss | -2.945 | 10.2 | 0.20 | 0.02 |
+| sf | -3.669 | 73.4 | 5.03 | -0.04 |
+| fs | -0.766 | 29.1 | 0.30 | 0.14 |
+
+- A G2 that falls 10 mV short therefore costs about 81 fA at ff, 9 mV over 100 ms on 901 fF. The figure of about 8 fA per 10 mV that stood here came from the one-trim-code study, which was run on the 0.15/0.13 um switch.
+- At ff, dp of 0.275 and 0.285 V give -42.0 and +39.0 fA. The third review round read -31.6 and +47.9 fA (7.95 fA per mV) at SH - H = -2.0 mV. Moving our point by the 0.045 mV between the two zeros at 217 fA/mV shifts both by 9.8 fA, to -32.2 and +48.8 fA, within 2 % of the review's deck.
+- The zero and the SH - H slope at ff agree with the budget's switch table (switch.csv, -2.04 mV and 217.0 fA/mV).
+- These are costs of the switch alone. The joint rerun of the budget with the DDA reads them again with the sense device on H.
 
 ## TG reference and the ratio row (DR3)
 
