@@ -93,8 +93,8 @@ while the hold benches were built.
    * - DR14 the hold pedestal is larger than the cross-check band
      - a pedestal of -0.0795 mV counted in the droop gives 0.079 mV of error beyond 30 %
      - medium
-     - the window starts 50 us after the hold edge, and the step across the edge prints as pedestal_mv (-0.57 to +0.03 mV on the hold core). Moving the edge by three steps leaves the droop unchanged to five digits.
-     - test_benches.py::test_droop_ignores_hold_edge_time
+     - the window starts 50 us after the hold edge, and the step across the edge prints as pedestal_mv. On the extracted hold core with the 1.0/0.13 um switches it is -0.06 (fs, VIN 0.85 V) to -1.27 mV (sf, VIN 0.35 V), every corner and VIN negative; it was -0.57 to +0.03 mV at 0.15/0.13 um. Moving the edge by three steps leaves the droop unchanged to five digits. No row gates the pedestal.
+     - test_benches.py::test_droop_ignores_hold_edge_time; pedestal figures from signoff run of commit 4af2113 (CI on a fresh clone)
    * - DR15 the 20 fA line and the prediction's C ignore the capacitor corners
      - 20 fA droops 2.219 mV at bcs, so the line is 18.0 fA there
      - low
@@ -121,6 +121,48 @@ What the DR10 runs showed:
   1027.24 fF before the exit.
 - Part of the wiring capacitance may count the same fringe field as the model's 40 aF/um perimeter
   term. This is not settled.
+
+Plan review, third round, DR17 to DR21
+--------------------------------------
+
+DR17 to DR21 are the third round of the document "Design review of the Siklet plan" (section Third
+round), read before the DDA work. They all bear on the DDA, the shield levels and the joint rerun of
+the hold budget, none of which is built, so each stays open with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR17 the sense device's gate current moves with VIN
+     - ff, 85 C, a plain mirror tail: the sense current goes 0.492 to 0.542 uA over VIN and its gate current 327.0 to 364.9 fA, so the code found at VIN 0.6 V leaves 21.2 fA at VIN 0.35 V
+     - high
+     - open: the DDA is not built. Its target (the sense gate current within 1 fA over VIN at 85 C, by op, with a tail that does not follow VIN) and the term in the budget's table of VIN-dependent costs come with the joint rerun of the budget and the DDA's track bench.
+     - pending rows cell:dda and shielded_sh:spec:droop_85c
+   * - DR18 the G2 level costs ten times the budget note's figure
+     - switches alone at the ff zero: dp 0.275 and 0.285 V give -31.6 and +47.9 fA, 7.95 fA per mV, where the leakage budget note said about 8 fA per 10 mV
+     - high
+     - part: the note is corrected from a run of the 1.0/0.13 um switch at each corner's zero point, 8.10 fA per mV of G2 - SH and -0.63 fA per mV of G1 - SH at ff, 85 C. The old figure was the one-trim-code study's, run on the 0.15/0.13 um switch. Separate G1 and G2 allocations and the generator's headroom come with the joint rerun and the gates cell.
+     - doc/studies/level_cost.py at commit b4fb67a (doc/leakage-budget.md, section "Switch size and shield levels"); pending row cell:gates
+   * - DR19 tail headroom is smallest cold
+     - the sense source at VIN 0.35 V sits 0.145 V above VSS at ss, 85 C but 0.041 V at ss, -40 C, where the tail sink leaves saturation
+     - high
+     - open: the DDA's headroom figure is to be printed at every locked corner at its own temperature, with the ss, -40 C crossing reported and mended or listed.
+     - pending rows cell:dda and study:crossings
+   * - DR20 the start-up target can't be met at the trim ends
+     - at a range-end code the DDA sets SH - H near +/-11 mV by design, so "SH within 1 mV of H" fails every good part
+     - medium
+     - the target is now SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. Open until the DDA's start-up bench exists.
+     - pending row cell:dda
+   * - DR21 the plan's allocations already fill the limit
+     - at ff, 85 C the half step, 25 uV of tracking, two levels at 5 mV and the sense drift add to 17.9 fA against 18.0 fA at bcs
+     - high
+     - open: one table of VIN-dependent costs with allocations that sum to 9 fA comes with the joint rerun of the budget, which may move the sense device, the switch width, dn and dp. The level costs of DR18 are the first column of that table.
+     - pending rows cell:dda, cell:gates and shielded_sh:spec:droop_85c
 
 Second review of the plan, cases 1 to 3
 ---------------------------------------

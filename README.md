@@ -55,6 +55,12 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
   whose log shows a transient op, failed stepping or a missing or garbled figure.
 - The hold core's droop and ratio print as core_droop_mv and core_droop_ratio, because the droop and
   ratio rows are about the whole block.
+- A bench runs at the conditions of the rows that name it. A bench that no row names (rstring, or a
+  copy of a hold bench under a new name) runs at each corner's own temperature and supply, and needs
+  VIN given, so a hand rerun of such a copy at the rows' conditions takes
+  `--at vin=0.6 --at temp=85 --at vdd=1.2`. At ff_cold's own -40 C and 1.32 V the hold core's zero
+  point lies outside the trim range: a copy of the droop bench run there saturates the code at
+  -11.07 mV and reads 10.8 mV (signoff sim on commit 4af2113, VIN 0.6 V).
 
 ## Leakage budget
 
