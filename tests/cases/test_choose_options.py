@@ -112,3 +112,25 @@ def test_each_run_gets_its_corner_vin_and_options():
     assert "\n.param vin=0.35\n" in text
     assert "\n.temp 85\n.option gmin=1e-15 abstol=1e-19\n" in text
     assert ".option" not in choose_options.deck_for(template, "tt", "0.6", None)
+
+
+# OUTPUT FILES
+
+@pytest.mark.parametrize("status, noted", [("", False), (" M benches/droop.sp", True)])
+def test_uncommitted_bench_changes_are_noted(tmp_path, monkeypatch, status, noted):
+    answers = {("rev-parse", "--short", "HEAD"): "4af2113", ("status", "--porcelain", "--", "benches"): status}
+    monkeypatch.setattr(choose_options, "git", lambda *words: answers[words])
+    monkeypatch.setattr(choose_options, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(choose_options, "OPTIONS_FILE", tmp_path / "sim_options.toml")
+    monkeypatch.setattr(choose_options, "REPORT", tmp_path / "sim_options.md")
+
+    good = choose_options.Outcome(worst=0.002, where="tt 0.6 V m1_g")
+    outcomes = {(gmin, abstol): good for gmin in choose_options.GMINS for abstol in choose_options.ABSTOLS}
+    choose_options.write_outputs((1e-18, 1e-20), outcomes, "none", 120.0, 945)
+
+    note = "commit 4af2113 with uncommitted changes under benches/"
+    for path in (choose_options.OPTIONS_FILE, choose_options.REPORT):
+        text = path.read_text()
+        assert "commit 4af2113" in text, path.name
+        assert (note in text) == noted, path.name
+    assert 'options = "gmin=1e-18 abstol=1e-20"' in choose_options.OPTIONS_FILE.read_text()

@@ -70,6 +70,23 @@ def test_value_past_bound_fails(tmp_path, key, value):
     refused(edited(tmp_path, {key: value}), key)
 
 
+@pytest.mark.parametrize("key, value, allowed", [
+    ("shield.dp", 0.281, "above 0 up to 0.28 V"),
+    ("trim.step", "0.201m", "above 0 up to 0.0002 V"),
+    ("sense.bias", 0, "above 0 A"),
+    ("sense.bias", -1e-9, "above 0 A"),
+    ("calibration.vin", 0.34, "0.35 to 0.85 V"),
+    ("calibration.vin", 0.86, "0.35 to 0.85 V"),
+])
+def test_refusal_gives_the_allowed_range(tmp_path, key, value, allowed):
+    path = edited(tmp_path, {key: value})
+    with pytest.raises(hold.DecisionError) as caught:
+        hold.load(path)
+    assert caught.value.key == key
+    assert caught.value.allowed == allowed
+    assert str(caught.value).endswith(f"; allowed: {allowed}")
+
+
 # BROKEN FILES
 def test_missing_file(tmp_path):
     refused(tmp_path / "absent.yaml", "(file)")

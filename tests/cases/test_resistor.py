@@ -3,6 +3,8 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -16,6 +18,7 @@ from siklet.sizing import resistor as sizing
 from conftest import ROOT, build_recipe, refused
 
 CELLS = ["bias_r", "rpair"]
+CONFIG = "signoff/shielded_sh.toml"
 
 
 def recipe(cell):
@@ -64,6 +67,16 @@ def test_bias_resistance_by_hand():
     assert bias_sizing.resistance(b, gm) == pytest.approx(1 / gm)
 
 
+def test_unit_count_around_one_unit():
+    b = bias_sizing.load()
+    one = sizing.unit_ohms(b.res_w, b.res_max_l)
+    assert bias_sizing.unit_count(b, one * 0.99) == 1
+    assert bias_sizing.unit_count(b, one) == 1
+    assert bias_sizing.unit_count(b, one * 1.01) == 2
+    assert bias_sizing.unit_count(b, 2 * one) == 2
+    assert bias_sizing.unit_count(b, 2 * one * 1.01) == 3
+
+
 def test_beta_multiplier_runs_near_its_current(tmp_path):
     # A second simulation: the cell itself, M2 four times M1, a 1:1 pmos mirror and the sized R,
     # must settle near 1 uA. Square law and moderate inversion differ, so 30 % is allowed, which
@@ -88,15 +101,52 @@ def test_beta_multiplier_runs_near_its_current(tmp_path):
 
 
 # EXTRACTED RESISTANCE
+def project_copy(source, tree, skip=()):
+    """What signoff sim needs to build and run a bench, copied from source to tree: siklet/, cells/,
+    benches/, and the sign-off configuration with its includes."""
+    # A temporary folder may lie inside the checkout, and copying it would copy the copy into itself.
+    avoid = {Path(folder).resolve() for folder in (tree, *skip)}
+
+    def ignore(folder, names):
+        return {name for name in names if name == "__pycache__" or (Path(folder) / name).resolve() in avoid}
+
+    for part in ("siklet", "cells", "benches"):
+        shutil.copytree(source / part, tree / part, ignore=ignore)
+    included = tomllib.loads((source / CONFIG).read_text()).get("include", [])
+    for name in [CONFIG, *([included] if isinstance(included, str) else included)]:
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / name, tree / name)
+
+
+@pytest.mark.parametrize("inside", [".", "benches"])
+@pytest.mark.parametrize("skipped", [True, False])
+def test_project_copy_never_copies_into_itself(tmp_path, inside, skipped):
+    checkout = tmp_path / "checkout"
+    project_copy(ROOT, checkout)
+    base = checkout / inside / "pytest-of-siklet"
+    tree = base / "rstring0" / "copied-tree"
+    base.mkdir()
+    (base / "stray.txt").write_text("left by another test\n")
+
+    project_copy(checkout, tree, skip=[base] if skipped else [])
+    copied = [path.relative_to(tree) for path in tree.rglob("*")]
+    assert not [path for path in copied if "copied-tree" in path.parts], copied
+    if skipped:
+        assert not [path for path in copied if "pytest-of-siklet" in path.parts], copied
+    for needed in (CONFIG, "signoff/shielded_sh.limits.toml", "signoff/sim_options.toml", "benches/rstring.sp",
+                   "benches/post.py", "cells/bias_r.yaml", "cells/rpair.yaml", "siklet/__main__.py"):
+        assert (tree / needed).is_file(), needed
+
+
 @pytest.fixture(scope="module")
 def rstring(tmp_path_factory):
     """signoff sim of the rstring bench at tt on the Magic-extracted cells, in a copy of the project."""
     tree = tmp_path_factory.mktemp("rstring") / "tree"
-    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    project_copy(ROOT, tree, skip=[tmp_path_factory.getbasetemp()])
     run = subprocess.run([sys.executable, "-m", "siklet", "build", "--out", "build", "cells/bias_r.yaml",
                           "cells/rpair.yaml"], cwd=tree, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    sim = subprocess.run(["signoff", "sim", "signoff/shielded_sh.toml", "rstring", "--corner", "tt"], cwd=tree,
+    sim = subprocess.run(["signoff", "sim", CONFIG, "rstring", "--corner", "tt"], cwd=tree,
                          capture_output=True, text=True, timeout=600)
     line = next((x for x in sim.stdout.splitlines() if x.startswith("rstring tt:")), None)
     assert sim.returncode == 0 and line, sim.stdout[-2000:] + sim.stderr[-2000:]
