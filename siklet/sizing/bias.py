@@ -138,7 +138,9 @@ def main(argv=None):
         sys.exit(f"siklet.sizing.bias: {e}")
     text = recipe_text(bias, gm)
     if args.check:
-        if not RECIPE.is_file() or RECIPE.read_text() != text:
+        if not RECIPE.is_file():
+            sys.exit(f"{RECIPE.relative_to(ROOT)} is missing; run python3 -m siklet.sizing.bias")
+        if RECIPE.read_text() != text:
             sys.exit(f"{RECIPE.relative_to(ROOT)} differs from what the decisions give; run python3 -m siklet.sizing.bias")
         return
     RECIPE.write_text(text)

@@ -63,7 +63,7 @@ def test_check_of_a_missing_file_fails_and_writes_none(tree, module, written, ex
     (tree / written).unlink()
     run = sizing(tree, module, "--check")
     assert run.returncode == 1, run.stdout + run.stderr
-    assert written in run.stderr, run.stderr
+    assert written in run.stderr and "is missing" in run.stderr, run.stderr
     assert not (tree / written).exists()
 
 
