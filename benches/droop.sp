@@ -30,5 +30,6 @@ echo "droop_signed_mv = $&droop_signed_mv"
 echo "core_droop_mv = $&core_droop_mv"
 echo "predicted_mv = $&predicted_mv"
 echo "xcheck_err_mv = $&xcheck_err_mv"
+echo "end of bench"
 .endc
 .end

@@ -32,5 +32,6 @@ let droop_mv = abs(floor_signed_mv)
 
 echo "floor_signed_mv = $&floor_signed_mv"
 echo "droop_mv = $&droop_mv"
+echo "end of bench"
 .endc
 .end

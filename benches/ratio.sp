@@ -32,5 +32,6 @@ echo "dv_sh_mv = $&dv_sh_mv"
 echo "dv_tg_mv = $&dv_tg_mv"
 echo "core_droop_ratio = $&core_droop_ratio"
 echo "trim_saturated = $trim_saturated"
+echo "end of bench"
 .endc
 .end

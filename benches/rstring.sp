@@ -18,5 +18,6 @@ let r_pair_b_kohm = v(top) / i(vb) / 1e3
 echo "r_bias_kohm = $&r_bias_kohm"
 echo "r_pair_a_kohm = $&r_pair_a_kohm"
 echo "r_pair_b_kohm = $&r_pair_b_kohm"
+echo "end of bench"
 .endc
 .end

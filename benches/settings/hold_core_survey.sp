@@ -75,5 +75,6 @@ let cap_m = i(Vcm)
 print m1_d m1_g m1_s m1_b m2_d m2_g m2_s m2_b
 print tgn_d tgn_g tgn_s tgn_b tgp_d tgp_g tgp_s tgp_b
 print cap_p cap_m
+echo "end of bench"
 .endc
 .end

@@ -13,6 +13,7 @@ RUN_LINE = re.compile(r"(?P<bench>\w+) (?P<corner>\w+) (?P<point>[^:]*): (?P<bod
 FIGURE = re.compile(rf"(\w+)=({NUMBER})")
 HOLD_TIME = 0.1  # s
 FLOOR_MV = 0.2
+END_ECHO = 'echo "end of bench"\n'
 
 
 # PROJECT COPIES
@@ -197,6 +198,29 @@ def test_missing_figure_voids_run(variant):
     assert "figure c_h_ff is missing" in body, text
 
 
+def test_deck_without_end_line_voids_run(variant):
+    folder = variant("benches/floor.sp", END_ECHO, "")
+    bodies, decks = run_lines(folder, "floor", corner="tt", vin="0.6")
+    check_decks(decks, absent=END_ECHO)
+
+    assert list(bodies) == [("tt", 0.6)], bodies
+    text, body = bodies[("tt", 0.6)]
+    assert figures(body) is None, text
+    assert "run.log stops before the line 'end of bench'" in body, text
+
+
+def test_every_deck_prints_the_end_line_last():
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    decks = [bench["deck"] for bench in config["bench"]] + ["benches/settings/hold_core_survey.sp"]
+    for deck in decks:
+        lines = [line.strip() for line in (ROOT / deck).read_text().splitlines()]
+        if lines.count(".endc") != 1:
+            pytest.fail(f"{deck} has {lines.count('.endc')} .endc lines, not one")
+        printing = [line for line in lines[:lines.index(".endc")] if re.match(r"(echo|print|meas)\b", line)]
+        assert printing and printing[-1] == END_ECHO.strip(), (deck, printing[-3:])
+        assert lines.count(END_ECHO.strip()) == 1, deck
+
+
 # FLOOR BENCH
 
 CFLOOR = "Cfloor f vss 1p\n"
@@ -226,6 +250,20 @@ def test_floor_clean_everywhere(project):
     assert set(runs) == points
     for key, run in runs.items():
         assert run["droop_mv"] < FLOOR_MV, (key, run)
+
+
+def test_floor_fault_patch_fails_the_floor_row(project, tmp_path):
+    folder = populate(tmp_path / "fault", project, project / "build")
+    patch = ROOT / "tests" / "faults" / "floor_20fa.patch"
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-F0", "-i", str(patch)], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch.name} does not apply:\n{done.stdout}{done.stderr}"
+    runs, decks = sim(folder, "floor", corner="tt", vin="0.6")
+    check_decks(decks, present="Iinject_fault vss f 20f")
+
+    run = pick(runs, "tt", 0.6)
+    assert run["droop_mv"] > FLOOR_MV, run
+    assert abs(run["floor_signed_mv"] - 2.0) <= 0.2, run
 
 
 def test_floor_sees_rshunt(variant):
