@@ -209,7 +209,7 @@ The deck is run at the process corners tt, ss, ff, sf and fs, at VIN = 0.35, 0.6
 ## Choice
 
 Each run is first made with ngspice's own options, and then once for every pair of gmin (1e-12 to 1e-18) and abstol (1e-12 to 1e-20) in decade steps.
-A pair is rejected when any of its logs fails the checks of benches/post.py (a transient op, failed gmin or source stepping, timestep too small, a doAnalyses error, an aborted run, a missing, repeated or garbled figure) or ngspice exits non-zero.
+A pair is rejected when any of its logs fails the checks of benches/post.py (a transient op, failed gmin or source stepping, timestep too small, an iteration limit, a singular matrix, no operating point, a doAnalyses error, an aborted run, a failed measure, a missing vector or any other ngspice error, a log that does not end on the deck's end line, a missing, repeated or garbled figure) or ngspice exits non-zero.
 Otherwise its disagreement is the largest |I - I_default| / max(|I_default|, 1e-3 fA) over all {len(CORNERS) * len(VINS) * FIGURES} currents, and it passes at 1 % or less.
 The floor of 1e-3 fA applies to these currents: {floored}.
 Of the passing pairs, the one with the smallest abstol is kept, and then the one with the smallest gmin.

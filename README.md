@@ -52,7 +52,10 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
   0.85 V against ground its rounding gives 1 to 5 mV of false drift per 100 ms on C_H.
 - Every bench runs with gmin=1e-18 abstol=1e-20 (signoff/sim_options.toml, written by
   benches/settings/choose_options.py, report in doc/sim_options.md). benches/post.py voids a run
-  whose log shows a transient op, failed stepping or a missing or garbled figure.
+  whose log shows a transient op, failed stepping, a singular matrix, an iteration limit, a failed
+  measure or any ngspice error, or a figure that is missing, repeated or followed by anything but
+  meas's own window. Every deck prints `end of bench` last, and a log that does not end on it is cut
+  and void.
 - The hold core's droop and ratio print as core_droop_mv and core_droop_ratio, because the droop and
   ratio rows are about the whole block.
 - A bench runs at the conditions of the rows that name it. A bench that no row names (rstring, or a
