@@ -62,6 +62,7 @@ class Case:
     place: tuple = None      # expected place, um, to one grid step
     tolerance: float = 0.0
     deck: str = ""           # what the kit's deck did, where it disagrees with the script
+    raised: frozenset = None  # every rule the deck raised, where the case pins it
 
 
 # SPACING CASES
@@ -96,9 +97,12 @@ def spacing_cases(rule):
 BOTH_WIDE = "the deck raised nothing for two wide lines, though it flags a wide line beside a narrow one"
 
 
-def both_wide(name, rule, wide, space, run):
+def both_wide(name, rule, wide, space, run, deck=BOTH_WIDE, raised=frozenset()):
     return Case(name, lambda c: lines(c, RULES[rule].layer, wide, space, run, wide), rule, space, fails=True,
-                place=(wide + space / 2, run / 2), deck=BOTH_WIDE)
+                place=(wide + space / 2, run / 2), deck=deck, raised=raised)
+
+
+UNDER_M2_B = "the deck raised M2.b (0.21 um) for two wide Metal2 lines 0.20 um apart, and not M2.e"
 
 
 NOTCH = "the deck raised nothing for a notch within one Metal2 polygon, with one arm wide or both"
@@ -153,6 +157,8 @@ ISOLATED = (-3, -3, 6, 6)      # NWell ring with nBuLay, its p-well from -1.95 t
 CASES = [c for r in rules.SPACE_RULES for c in spacing_cases(r)] + [
     both_wide("M1.e_both_wide", "M1.e", 0.5, 0.2, 5.0),
     both_wide("M2.e_both_wide", "M2.e", 0.5, 0.235, 5.0),
+    both_wide("M2.e_both_wide_0.22_apart", "M2.e", 0.5, 0.22, 20.0),
+    both_wide("M2.e_both_wide_0.20_apart", "M2.e", 0.5, 0.2, 20.0, deck=UNDER_M2_B, raised=frozenset({"M2.b"})),
     both_wide("M1.f_both_12um_wide", "M1.f", 12.0, 0.4, 20.0),
     both_wide("M3.f_both_20um_wide", "M3.f", 20.0, 0.4, 20.0),
     both_wide("TM2.bR_both_wide", "TM2.bR", 6.0, 5.0 - GRID, 60.0),
@@ -232,8 +238,8 @@ def planted(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def deck_flags(planted, tmp_path_factory):
-    """Our rules that the kit's deck raised, per case, from one run over the flat cell."""
+def deck_raised(planted, tmp_path_factory):
+    """Every rule that the kit's deck raised, per case, from one run over the flat cell."""
     path, frames = planted
     run_dir = tmp_path_factory.mktemp("deck")
     script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
@@ -256,8 +262,6 @@ def deck_flags(planted, tmp_path_factory):
     flags = {name: set() for name in frames}
     for item in report.each_item():
         rule = report.category_by_id(item.category_id()).name()
-        if rule not in rules.RULE_NAMES:
-            continue
         for value in item.each_value():
             shape = value.edge_pair() if value.is_edge_pair() else value.polygon() if value.is_polygon() else value.box()
             centre = shape.bbox().center()
@@ -265,6 +269,12 @@ def deck_flags(planted, tmp_path_factory):
             assert len(owners) == 1, f"a {rule} marker at {centre} lies in {owners or 'no case'}"
             flags[owners[0]].add(rule)
     return flags
+
+
+@pytest.fixture(scope="module")
+def deck_flags(deck_raised):
+    """Our rules that the kit's deck raised, per case."""
+    return {name: raised & set(rules.RULE_NAMES) for name, raised in deck_raised.items()}
 
 
 def failed_rules(result):
@@ -300,6 +310,11 @@ def test_deck_agrees(planted, deck_flags, case):
     path, _ = planted
     ours = failed_rules(rules.check_rules(path, case.name))
     assert deck_flags[case.name] == ours, f"the deck raised {sorted(deck_flags[case.name])}, the script {sorted(ours)}"
+
+
+@pytest.mark.parametrize("case", params([c for c in CASES if c.raised is not None]))
+def test_deck_raises(deck_raised, case):
+    assert deck_raised[case.name] == case.raised, f"the deck raised {sorted(deck_raised[case.name])}"
 
 
 def test_cli_names_each_violation(planted, tmp_path):

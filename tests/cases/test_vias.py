@@ -1,4 +1,12 @@
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from siklet import kit
@@ -114,6 +122,184 @@ def test_many_faults_are_counted_past_the_listed_ones(tmp_path):
     assert [m for m in r.messages if "more like these" in m] == [
         f"Via2 on Metal2: 2 more like these ({LISTED + 2} of {LISTED + 2})",
         f"Via2 on Metal3: 2 more like these ({LISTED + 2} of {LISTED + 2})"]
+
+
+# KIT'S DECK ON PLANTED VIAS
+
+DECK_CELL = "deck"
+PITCH_UM = 50.0
+REACH = dbu(2.0)         # metal beyond the via on the far side, where one edge is moved
+# metal around a landed via, (lower, upper), um: every metal stays above its width and area rules
+MARGIN = {"Cont": (0.2, 0.1), **{f"Via{n}": (0.1, 0.1) for n in range(1, 5)}, "TopVia1": (0.15, 0.7),
+          "TopVia2": (0.6, 0.6)}
+
+# the deck's rules on each side of a via, as (via, side) with side 0 below and 1 above
+DECK_SIDES = {"Cnt.c": ("Cont", 0), "Cnt.d": ("Cont", 0), "Cnt.g": ("Cont", 0),
+              "Cnt.h": ("Cont", 1), "M1.c": ("Cont", 1), "M1.c1": ("Cont", 1),
+              "TV1.c": ("TopVia1", 0), "TV1.d": ("TopVia1", 1), "TV2.c": ("TopVia2", 0), "TV2.d": ("TopVia2", 1)}
+for n in range(1, 5):
+    DECK_SIDES.update({f"V{n}.c": (f"Via{n}", 0), f"V{n}.c1": (f"Via{n}", 0),
+                       f"M{n + 1}.c": (f"Via{n}", 1), f"M{n + 1}.c1": (f"Via{n}", 1)})
+TOP_VIA_RULES = {("TopVia1", 0): "TV1.c", ("TopVia1", 1): "TV1.d", ("TopVia2", 0): "TV2.c", ("TopVia2", 1): "TV2.d"}
+
+
+@dataclasses.dataclass
+class DeckCase:
+    name: str
+    via: str
+    sides: tuple             # how each metal is drawn: landed, without, half_on or short
+    raised: frozenset        # every rule the deck raised
+    deck: str = ""           # what the deck did, where it disagrees with the script
+
+    @property
+    def faulty(self):
+        return {(self.via, k) for k, how in enumerate(self.sides) if how != "landed"}
+
+
+def metal_box(via_box, how, margin, enclosure):
+    m = dbu(margin)
+    if how == "landed":
+        return via_box.enlarged(m, m)
+    if how == "half_on":
+        return db.Box(via_box.center().x, via_box.bottom - m, via_box.right + REACH, via_box.top + m)
+    if how == "short":
+        return db.Box(via_box.left - dbu(enclosure) + GRID, via_box.bottom - m, via_box.right + REACH, via_box.top + m)
+    raise ValueError(how)
+
+
+def draw_case(cell, case):
+    ly = cell.layout()
+    s = dbu(SIZE.get(case.via, 0.19))
+    box = db.Box(0, 0, s, s)
+    cell.shapes(ly.layer(*kit.LAYERS[case.via])).insert(box)
+    for k, how in enumerate(case.sides):
+        names, enclosure, _ = LANDINGS[case.via][k]
+        margin = MARGIN[case.via][k]
+        if how != "without":
+            metal = metal_box(box, how, margin, enclosure)
+            cell.shapes(ly.layer(*kit.LAYERS[names[0]])).insert(metal)
+            if names[0] == "Activ":
+                # pSD makes the Activ a substrate tie, so that no latch-up rule fires
+                cell.shapes(ly.layer(*kit.LAYERS["pSD"])).insert(metal.enlarged(dbu(0.2), dbu(0.2)))
+
+
+def top_via_cases(via, k):
+    """A top via with its metal on side k absent, straddled or short, the other metal landed."""
+    metal, rule = LANDINGS[via][k][0][0], TOP_VIA_RULES[(via, k)]
+    short = f"{rule} fired only where the via lay wholly inside {metal} with short enclosure"
+
+    def sides(how):
+        return (how, "landed") if k == 0 else ("landed", how)
+
+    return [
+        DeckCase(f"{via}_with_no_{metal}", via, sides("without"), frozenset(),
+                 f"the deck raised nothing for a {via} with no {metal}, and {short}"),
+        DeckCase(f"{via}_half_on_{metal}", via, sides("half_on"), frozenset(),
+                 f"the deck raised nothing for a {via} straddling the {metal} edge, and {short}"),
+        DeckCase(f"{via}_short_on_{metal}", via, sides("short"), frozenset({rule})),
+    ]
+
+
+UPPER_RULES = {"Cont": {"Cnt.h", "M1.c", "M1.c1"}, "Via1": {"M2.c1"}, "Via2": {"M3.c1"}, "Via3": {"M4.c1"},
+               "Via4": {"M5.c1"}}
+DECK_CASES = (
+    [DeckCase(f"{via}_landed", via, ("landed", "landed"), frozenset()) for via in LANDINGS]
+    + [DeckCase(f"{via}_with_no_{LANDINGS[via][1][0][0]}", via, ("landed", "without"), frozenset(rules))
+       for via, rules in UPPER_RULES.items()]
+    + [DeckCase(f"{via}_half_on_{LANDINGS[via][1][0][0]}", via, ("landed", "half_on"), frozenset(UPPER_RULES[via]))
+       for via in ("Cont", "Via1")]
+    + [c for via in ("TopVia1", "TopVia2") for k in range(2) for c in top_via_cases(via, k)]
+)
+
+
+def deck_params():
+    return [pytest.param(c, id=c.name, marks=[pytest.mark.xfail(strict=True, reason=c.deck)] if c.deck else [])
+            for c in DECK_CASES]
+
+
+def script_sides(result):
+    """(via, side) of every landing that the script refused."""
+    sides = set()
+    for message in result.messages:
+        found = re.match(r"(\w+) (?:at .*? )?on (.+?): ", message)
+        assert found, f"a message of no via and metal: {message}"
+        via, names = found.groups()
+        sides.add((via, next(k for k, side in enumerate(LANDINGS[via]) if " or ".join(side[0]) == names)))
+    return sides
+
+
+@pytest.fixture(scope="module")
+def planted_vias(tmp_path_factory):
+    """One GDS with every deck case as its own top cell, and a flat cell holding them all on a pitch."""
+    ly = db.Layout()
+    ly.dbu = kit.DBU
+    deck = ly.create_cell(DECK_CELL)
+    frames = {}
+    columns = math.ceil(math.sqrt(len(DECK_CASES)))
+    for k, case in enumerate(DECK_CASES):
+        cell = ly.create_cell(case.name)
+        draw_case(cell, case)
+        shift = db.DVector(PITCH_UM * (k % columns), PITCH_UM * (k // columns))
+        deck.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+        frames[case.name] = cell.dbbox().moved(shift).enlarged(1.0, 1.0)
+    deck.flatten(False)
+    path = tmp_path_factory.mktemp("vias") / "planted.gds"
+    ly.write(str(path))
+    return path, frames
+
+
+@pytest.fixture(scope="module")
+def via_deck_raised(planted_vias, tmp_path_factory):
+    """Every rule that the kit's deck raised, per case, from one run over the flat cell."""
+    path, frames = planted_vias
+    run_dir = tmp_path_factory.mktemp("via_deck")
+    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
+    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
+    # No --table: a table run leaves out sg13g2_maximal.drc, which holds M1.c1 to M5.c1 and V1.c1 to V4.c1.
+    cmd = [sys.executable, script, f"--path={path}", f"--run_dir={run_dir}", f"--topcell={DECK_CELL}", "--no_density"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
+    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    assert reports, f"the kit's DRC wrote no report (exit {p.returncode}): {log}"
+
+    flags, categories = {name: set() for name in frames}, set()
+    for report_path in reports:
+        report = rdb.ReportDatabase("")
+        report.load(str(report_path))
+        assert report.top_cell_name == DECK_CELL, f"a report of {report.top_cell_name}, not {DECK_CELL}"
+        categories |= {c.name() for c in report.each_category()}
+        for item in report.each_item():
+            rule = report.category_by_id(item.category_id()).name()
+            for value in item.each_value():
+                shape = value.edge_pair() if value.is_edge_pair() else value.polygon() if value.is_polygon() else value.box()
+                centre = shape.bbox().center()
+                owners = [name for name, frame in frames.items() if frame.contains(centre)]
+                assert len(owners) == 1, f"a {rule} marker at {centre} lies in {owners or 'no case'}"
+                flags[owners[0]].add(rule)
+    missing = set(DECK_SIDES) - categories
+    assert not missing, f"the deck did not run {sorted(missing)}: {log}"
+    return flags
+
+
+@pytest.mark.parametrize("case", [pytest.param(c, id=c.name) for c in DECK_CASES])
+def test_script_on_deck_case(planted_vias, case):
+    path, _ = planted_vias
+    result = check_vias(path, case.name)
+    assert script_sides(result) == case.faulty, result.messages
+
+
+@pytest.mark.parametrize("case", [pytest.param(c, id=c.name) for c in DECK_CASES])
+def test_deck_raises(via_deck_raised, case):
+    assert via_deck_raised[case.name] == case.raised, f"the deck raised {sorted(via_deck_raised[case.name])}"
+
+
+@pytest.mark.parametrize("case", deck_params())
+def test_deck_agrees(planted_vias, via_deck_raised, case):
+    path, _ = planted_vias
+    raised = via_deck_raised[case.name]
+    assert raised <= set(DECK_SIDES), f"the deck raised {sorted(raised - set(DECK_SIDES))}, which judge no landing"
+    ours = script_sides(check_vias(path, case.name))
+    assert {DECK_SIDES[r] for r in raised} == ours, f"the deck raised {sorted(raised)}, the script refused {sorted(ours)}"
 
 
 # INPUT THAT CAN'T BE CHECKED
