@@ -407,7 +407,7 @@ metal1, metaln and topmetal2 tables).
      - fix, or reason for none
      - test or run
    * - 1 the deck misses spaces between two wide lines
-     - Metal1 12 um lines 0.4 um apart over 20 um; Metal3 20 um lines 0.4 um apart; Metal1 and Metal2 0.5 um lines 0.2 um apart; TopMetal2 6 um lines 4.995 um apart; a notch inside one Metal2 shape. signoff drc passed a copy of rpair with the first of these drawn in.
+     - Metal1 12 um lines 0.4 um apart over 20 um; Metal3 20 um lines 0.4 um apart; Metal1 0.5 um lines 0.2 um apart; Metal2 0.5 um lines 0.22 um apart; TopMetal2 6 um lines 4.995 um apart; a notch inside one Metal2 shape. signoff drc passed a copy of rpair with the first of these drawn in. At 0.2 um the Metal2 pair raises M2.b (0.21 um) and not Mn.e; the row said it raised nothing until the review of 4af2113.
      - high
      - none in the deck, which we don't edit. Our script finds each, and it runs on every emitted GDS. Pending row tool:drc_wide_between_wide.
      - test_rules.py (the deck's cases are listed misses); signoff drc on the planted copy, run by hand
