@@ -18,7 +18,7 @@ The deck is run at the process corners tt, ss, ff, sf and fs, at VIN = 0.35, 0.6
 ## Choice
 
 Each run is first made with ngspice's own options, and then once for every pair of gmin (1e-12 to 1e-18) and abstol (1e-12 to 1e-20) in decade steps.
-A pair is rejected when any of its logs fails the checks of benches/post.py (a transient op, failed gmin or source stepping, timestep too small, a doAnalyses error, an aborted run, a missing, repeated or garbled figure) or ngspice exits non-zero.
+A pair is rejected when any of its logs fails the checks of benches/post.py (a transient op, failed gmin or source stepping, timestep too small, an iteration limit, a singular matrix, no operating point, a doAnalyses error, an aborted run, a failed measure, a missing vector or any other ngspice error, a log that does not end on the deck's end line, a missing, repeated or garbled figure) or ngspice exits non-zero.
 Otherwise its disagreement is the largest |I - I_default| / max(|I_default|, 1e-3 fA) over all 270 currents, and it passes at 1 % or less.
 The floor of 1e-3 fA applies to these currents: cap_p (exactly 0 in 15 of 15 runs), cap_m (exactly 0 in 15 of 15 runs).
 Of the passing pairs, the one with the smallest abstol is kept, and then the one with the smallest gmin.
@@ -26,7 +26,7 @@ The default options themselves must give clean logs, or no pair is chosen.
 
 ## Results
 
-Run of commit 3c85ffa on 2026-12-24 03:54 UTC, ngspice-45: 960 op runs in 30 s on 4 processes.
+Run of commit a480939 on 2026-12-24 06:09 UTC, ngspice-45: 960 op runs in 25 s on 4 processes.
 The table gives the worst disagreement of each pair with the default run.
 The largest disagreement of an accepted pair is 0 % (tt 0.35 V m1_d).
 
