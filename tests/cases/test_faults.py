@@ -12,10 +12,6 @@ FAULTS = ROOT / "tests" / "faults"
 CONFIG = ROOT / "signoff" / "shielded_sh.toml"
 PATCHES = sorted(FAULTS.glob("*.patch"))
 
-# listed misses of test_patch_applies_exactly
-INEXACT = {
-    "hold_body_on_vss.patch": "its hunk lands 13 lines below its stated place in siklet/arrays/mos.py",
-}
 
 
 def targets(text):
@@ -49,9 +45,7 @@ def test_there_are_faults():
     assert PATCHES, f"no patch in {FAULTS}"
 
 
-@pytest.mark.parametrize("patch", [
-    pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=INEXACT[path.name]))
-    if path.name in INEXACT else path for path in PATCHES], ids=lambda path: path.name)
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.name)
 def test_patch_applies_exactly(tmp_path, patch):
     folder = tree_for(tmp_path / "tree", patch.read_text())
 
