@@ -13,7 +13,6 @@ CONFIG = ROOT / "signoff" / "shielded_sh.toml"
 PATCHES = sorted(FAULTS.glob("*.patch"))
 
 
-
 def targets(text):
     return re.findall(r"(?m)^\+\+\+ b/(\S+)", text)
 
