@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import tempfile
 
 import klayout.db as db
@@ -63,7 +64,7 @@ def compose(recipe):
         # one Metal3 track per net below and above the row, each the net's pin
         _check_stubs(recipe, built)
         drawn = {}       # net: {metal: Region} of the channels' own shapes
-        for edge in ("bottom", "top"):
+        for edge in spec.EDGES:
             nets = []
             for a, b, dx, _, _ in built:
                 for p in b.ports:
@@ -77,7 +78,7 @@ def compose(recipe):
             for k, net in enumerate(order):
                 off = gap + k * TRACK_PITCH + TRACK_W / 2
                 yc = row_edge - off if edge == "bottom" else row_edge + off
-                scratch = ly.create_cell(f"{recipe.cell}__{net}_{edge}")
+                scratch = ly.create_cell(spec.channel_cell(recipe.cell, net, edge))
                 for p, dx, y0 in stubs[net]:
                     xc = p.x + dx
                     if p.onto:
@@ -96,6 +97,7 @@ def compose(recipe):
     if missing:
         raise spec.SpecError(recipe.path, "pins", f"no array lands on {', '.join(missing)}",
                              "pins that some array's nets name")
+    _check_cell_names(recipe, top, built)
 
     # NETLIST VIEWS
     devices = [line for _, b, _, _, _ in built for line in b.devices]
@@ -103,6 +105,25 @@ def compose(recipe):
              "cdl": netlist.cdl(recipe.cell, recipe.pins, devices, recipe.path)}
     notes = {a.name: b.notes for a, b, _, _, _ in built}
     return ly, top, views, notes
+
+
+# CELL NAMES
+
+def _check_cell_names(recipe, top, built):
+    """Every cell under top has a name of its own without a $, which KLayout adds to a name made twice."""
+    ly = top.layout()
+    owner = {}
+    for a, b, _, _, _ in built:
+        for index in [b.cell.cell_index(), *b.cell.called_cells()]:
+            owner.setdefault(index, f"arrays.{a.name}")
+    seen = set()
+    for index in [top.cell_index(), *sorted(top.called_cells())]:
+        name = ly.cell_name(index)
+        if "$" in name or name in seen:
+            raise spec.SpecError(recipe.path, owner.get(index, "cell"),
+                                 f"the layout has two cells named {name.split('$')[0]!r}",
+                                 "cell and array names that make no cell name twice")
+        seen.add(name)
 
 
 # CHANNELS
@@ -193,7 +214,8 @@ def _clashes(drawn):
 
 
 def build(path, out):
-    """Validate and build one recipe into out/spice, out/cdl and out/gds; nothing is written on an error."""
+    """Validate and build one recipe into out/spice, out/cdl and out/gds; on an error every view
+    keeps what it held before."""
     recipe = spec.load(path)
     ly, top, views, notes = compose(recipe)
     targets = {"spice": os.path.join(out, "spice", recipe.cell + ".spice"),
@@ -201,28 +223,83 @@ def build(path, out):
                "gds": os.path.join(out, "gds", recipe.cell + ".gds")}
     tmps = {}
     try:
-        # Write every view to a temporary name and move them into place together, so that a
-        # failed build leaves no partial set of views.
         for kind, dest in targets.items():
             os.makedirs(os.path.dirname(dest), exist_ok=True)
-            fd, tmp = tempfile.mkstemp(dir=os.path.dirname(dest), suffix=".tmp")
-            os.close(fd)
-            os.chmod(tmp, 0o666 & ~UMASK)   # mkstemp makes 0600
-            tmps[kind] = tmp
+            tmps[kind] = _scratch(dest)
             if kind == "gds":
                 opt = db.SaveLayoutOptions()
                 opt.format = "GDS2"
                 opt.write_context_info = False
                 opt.gds2_write_timestamps = False   # the same recipe gives the same bytes
-                ly.write(tmp, opt)
+                _sort_layers(ly)
+                ly.write(tmps[kind], opt)
             else:
-                with open(tmp, "w") as f:
+                with open(tmps[kind], "w") as f:
                     f.write(views[kind])
-    except Exception:
+        _replace_together([(tmps[kind], dest) for kind, dest in targets.items()])
+    finally:
         for tmp in tmps.values():
-            if os.path.exists(tmp):
-                os.unlink(tmp)
-        raise
-    for kind, dest in targets.items():
-        os.replace(tmps[kind], dest)
+            _remove(tmp)
     return recipe, targets["spice"], targets["gds"], notes
+
+
+# WRITING
+
+def _scratch(dest):
+    """A new empty file beside dest, with the mode a plain open() would give it."""
+    fd, tmp = tempfile.mkstemp(dir=os.path.dirname(dest), prefix=os.path.basename(dest) + ".", suffix=".tmp")
+    os.close(fd)
+    os.chmod(tmp, 0o666 & ~UMASK)   # mkstemp makes 0600
+    return tmp
+
+
+def _remove(path):
+    try:
+        os.unlink(path)
+    except FileNotFoundError:
+        pass
+
+
+def _sort_layers(ly):
+    """Renumber ly's layers in (layer, datatype) order, keeping every cell's shapes and instances."""
+    # The GDS writer emits a cell's shapes in the layout's layer order, and a PCell brings in its
+    # layers in the order the SG13_dev library first made them in this process. Unsorted, a cell
+    # built after another recipe would differ in its bytes from a lone build of the same shapes.
+    # Copying the tree into a new layout instead would reorder the instances, and the kit's LVS
+    # deck then numbers the rppd terminals the other way round.
+    old = list(ly.layer_indexes())
+    for index in sorted(old, key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        ly.move_layer(index, ly.insert_layer(ly.get_info(index)))
+    for index in old:
+        ly.delete_layer(index)
+
+
+def _replace_together(moves):
+    """os.replace every (new, dest) of moves, all or none: a failure puts back the views moved so far."""
+    kept, done = {}, []
+    try:
+        for _, dest in moves:
+            if os.path.isfile(dest):
+                kept[dest] = _scratch(dest)
+                shutil.copy2(dest, kept[dest])
+        for new, dest in moves:
+            os.replace(new, dest)
+            done.append(dest)
+    except BaseException as error:
+        left = []
+        for dest in reversed(done):
+            try:
+                if dest in kept:
+                    os.replace(kept[dest], dest)
+                    del kept[dest]
+                else:
+                    os.unlink(dest)
+            except OSError as e:
+                old = f"the old one is kept as {kept.pop(dest)}" if dest in kept else "it had no old one"
+                left.append(f"{dest} ({e.strerror}; {old})")
+        if left:
+            raise OSError(f"the build failed and could not put back {', '.join(left)}") from error
+        raise
+    finally:
+        for copy in kept.values():
+            _remove(copy)

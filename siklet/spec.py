@@ -104,8 +104,51 @@ class _Int(int):
     written = ""
 
 
+class DuplicateKey(yaml.constructor.ConstructorError):
+    """A mapping that gives one key twice. `key` is its dotted place in the document."""
+
+    def __init__(self, key, first, again):
+        self.key, self.first_line, self.line = key, first.line + 1, again.line + 1
+        self.lines = (f"on line {self.line}" if self.first_line == self.line
+                      else f"on lines {self.first_line} and {self.line}")
+        super().__init__(None, None, f"{key} is given twice, {self.lines}", again)
+
+
+def _unique_keys(loader, node, where, seen):
+    if id(node) in seen:
+        return
+    seen.add(id(node))
+    if isinstance(node, yaml.SequenceNode):
+        for i, item in enumerate(node.value):
+            _unique_keys(loader, item, f"{where}[{i}]", seen)
+        return
+    if not isinstance(node, yaml.MappingNode):
+        return
+    first = {}
+    for key_node, value_node in node.value:
+        # A merge (<<) may be overridden by the mapping's own keys, as YAML allows.
+        if key_node.tag == "tag:yaml.org,2002:merge":
+            _unique_keys(loader, value_node, where, seen)
+            continue
+        key = loader.construct_object(key_node) if isinstance(key_node, yaml.ScalarNode) else None
+        try:
+            hash(key)
+        except TypeError:
+            key = None
+        place = f"{where}.{key}" if where else str(key)
+        if key is not None:
+            if key in first:
+                raise DuplicateKey(place, first[key], key_node.start_mark)
+            first[key] = key_node.start_mark
+        _unique_keys(loader, value_node, place, seen)
+
+
 class _Loader(yaml.SafeLoader):
-    pass
+    """SafeLoader that keeps numbers as written and refuses a key given twice in one mapping."""
+
+    def construct_document(self, node):
+        _unique_keys(self, node, "", set())
+        return super().construct_document(node)
 
 
 def _keep_written(kind, construct):
@@ -165,15 +208,22 @@ def load(path):
         raise SpecError(path, f"line {line}", f"holds byte 0x{raw[stop]:02x} at byte {stop}, "
                         "so the file is not UTF-8 text", "a YAML recipe in UTF-8")
 
-    try:
-        data = yaml.load(text, Loader=_Loader)
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        where = f"line {mark.line + 1}" if mark else "(file)"
-        raise SpecError(path, where, f"is not valid YAML: {getattr(e, 'problem', e)}") from None
+    data = read_yaml(path, text)
     if data is None:
         raise SpecError(path, "(file)", "is empty", "a mapping with cell, pins and arrays")
     return parse(path, data)
+
+
+def read_yaml(path, text, error=SpecError):
+    """The document in text, read with _Loader; a fault is an `error` naming path and the line or key."""
+    try:
+        return yaml.load(text, Loader=_Loader)
+    except DuplicateKey as e:
+        raise error(path, e.key, f"is given twice, {e.lines}", "each key once") from None
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        where = f"line {mark.line + 1}" if mark else "(file)"
+        raise error(path, where, f"is not valid YAML: {getattr(e, 'problem', e)}") from None
 
 
 # CHECKS
@@ -284,7 +334,43 @@ def parse(path, data):
     names = [a.name for a in out]
     if len(set(names)) != len(names):
         raise SpecError(path, "arrays", "names an array twice", "each array name once")
+    _check_cell_names(path, cell, pins, out)
     return Recipe(str(path), cell, str(data.get("about", "")), pins, out)
+
+
+# CELL NAMES
+# A layout takes a cell name once, and KLayout adds $1 to a name made a second time, so a clash is
+# refused here before anything is drawn. blocks.compose checks the drawn layout as well.
+EDGES = ("bottom", "top")
+
+
+def channel_cell(cell, net, edge):
+    """The scratch cell that holds one channel track while it is drawn."""
+    return f"{cell}__{net}_{edge}"
+
+
+def array_cells(cell, array):
+    """The cells that array's tiler creates in the layout of `cell`, the array's own cell first."""
+    if array.unit == "cap_cmim":
+        own = f"{cell}_{array.name}"
+        return [own, f"{own}_unit", f"{own}_unit_cmim"]
+    if array.unit == "rppd":
+        return [array.name, f"{array.name}_unit"]
+    device = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[array.unit]
+    return [array.name, f"{array.name}_unit", f"{array.name}_unit_{device}"]
+
+
+def _check_cell_names(path, cell, pins, arrays):
+    maker = {cell: "the cell itself"}
+    maker |= {channel_cell(cell, net, edge): "a channel track" for net in pins for edge in EDGES}
+    for i, a in enumerate(arrays):
+        made = array_cells(cell, a)
+        for name in made:
+            if name in maker:
+                raise SpecError(path, f"arrays[{i}].name", f"{a.name!r} would make a cell {name!r}, "
+                                f"as {maker[name]} does", f"a name whose cells ({', '.join(made)}) no other part "
+                                "of the cell makes")
+            maker[name] = f"arrays[{i}] ({a.name})"
 
 
 # ARRAY

@@ -48,14 +48,19 @@ def um(x):
     return f"{kit.snap(x):.3f}u"
 
 
-def pcell(ly, name, params):
-    """One PCell variant as a static cell of ly."""
+def pcell(ly, name, params, cell_name):
+    """One PCell variant as a static cell of ly named cell_name."""
     library()
     c = ly.create_cell(name, "SG13_dev", params)
     if c is None:
         raise RuntimeError(f"SG13_dev has no PCell named {name}")
-    ci = ly.convert_cell_to_static(c.cell_index())
-    return ly.cell(ci)
+    static = ly.cell(ly.convert_cell_to_static(c.cell_index()))
+
+    # KLayout names each static copy after the PCell and adds $1, $2 to the second and later ones,
+    # so the copy takes the unit's name and the library proxy left behind is deleted.
+    ly.prune_cell(c.cell_index(), -1)
+    static.name = cell_name
+    return static
 
 
 # MOS UNIT
@@ -69,7 +74,7 @@ def mos(ly, device, w, l, name, fingers=1):
     """sg13_lv_nmos or sg13_lv_pmos of `fingers` gates (w is their sum), with one gate contact and
     Via1 on every source and drain strip."""
     pc = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[device]
-    dev = pcell(ly, pc, {"w": um(w), "l": um(l), "ng": fingers})
+    dev = pcell(ly, pc, {"w": um(w), "l": um(l), "ng": fingers}, f"{name}_{pc}")
     cell = ly.create_cell(name)
     cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
     act = db.Region(dev.begin_shapes_rec(ly.layer(*kit.LAYERS["Activ"]))).bbox()
@@ -117,7 +122,7 @@ def mos(ly, device, w, l, name, fingers=1):
 
 def cmim(ly, w, l, name):
     """One cap_cmim from the PCell: top plate on TopMetal1, bottom plate on Metal5."""
-    cap = pcell(ly, "cmim", {"w": um(w), "l": um(l)})
+    cap = pcell(ly, "cmim", {"w": um(w), "l": um(l)}, f"{name}_cmim")
     cell = ly.create_cell(name)
     cell.insert(db.CellInstArray(cap.cell_index(), db.Trans()))
     return cell

@@ -48,7 +48,7 @@ def compile(ly, array, recipe):
                         array.ring_net)
     w, l = unit_size(array)
     cell = ly.create_cell(array.name)
-    unit = units.pcell(ly, "rppd", {"w": units.um(w), "l": units.um(l)})
+    unit = units.pcell(ly, "rppd", {"w": units.um(w), "l": units.um(l)}, f"{array.name}_unit")
     ub = unit.bbox()
     u_left, u_right = ub.left * kit.DBU, ub.right * kit.DBU
     heads = {"bottom": -0.28, "top": l + 0.28}      # centres of the PCell's Metal1 heads

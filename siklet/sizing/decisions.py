@@ -1,7 +1,5 @@
 from pathlib import Path
 
-import yaml
-
 from .. import spec
 
 
@@ -18,12 +16,7 @@ def read_decisions(path, keys):
         raise DecisionError(path, "(file)", f"can't be read: {e.strerror}") from None
     except UnicodeDecodeError:
         raise DecisionError(path, "(file)", "is not UTF-8 text") from None
-    try:
-        data = yaml.load(text, Loader=spec._Loader)
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        where = f"line {mark.line + 1}" if mark else "(file)"
-        raise DecisionError(path, where, f"is not valid YAML: {getattr(e, 'problem', e)}") from None
+    data = spec.read_yaml(path, text, DecisionError)
 
     if not isinstance(data, dict):
         raise DecisionError(path, "(file)", f"must be a mapping, not {spec._shown(data)}", ", ".join(keys))

@@ -199,6 +199,33 @@ def test_clearance_pushes_the_channel_down(monkeypatch, tmp_path, keep):
     assert gap >= keep - 1e-9
 
 
+class Sharing(Stand):
+    """A stand compiler whose every array places a unit cell of one and the same name."""
+
+    def __init__(self, ports, rename=False):
+        super().__init__(ports)
+        self.rename = rename
+
+    def compile(self, ly, a, recipe):
+        b = super().compile(ly, a, recipe)
+        unit = ly.create_cell(f"unit_of_{a.name}" if self.rename else "unit")
+        if self.rename:
+            unit.name = "unit"
+        route.rect(unit, "Metal1", 0, 0, 1, 1)
+        b.cell.insert(db.CellInstArray(unit.cell_index(), db.Trans()))
+        return b
+
+
+@pytest.mark.parametrize("rename", [False, True])
+def test_two_cells_of_one_name_are_refused(monkeypatch, tmp_path, rename):
+    ports = {"X1": [edge("H", 0.5), *rest(1.2)], "X2": [edge("H", 0.5), *rest(1.2)]}
+    recipe = spec.parse(tmp_path / "stand.yaml", {"cell": "stand", "pins": PINS,
+                                                   "arrays": [dict(MOS, name=n) for n in ports]})
+    monkeypatch.setattr(arrays, "compiler", lambda unit: Sharing(ports, rename))
+    with pytest.raises(spec.SpecError, match=r"stand.yaml: arrays.X2: the layout has two cells named 'unit'"):
+        blocks.compose(recipe)
+
+
 def test_composed_tracks_follow_the_pin_order(built):
     ly = db.Layout()
     ly.read(str(built / "gds" / "sh_shielded.gds"))

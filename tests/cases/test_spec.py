@@ -112,6 +112,83 @@ def test_missing_file(tmp_path):
     fails(tmp_path / "nothing.yaml", "can't be read")
 
 
+# KEYS GIVEN TWICE
+def repeated(cell, after, extra, count=1, replace=False):
+    """The recipe's own text with `extra` below its count-th line that ends in `after`, or in its
+    place; returns the text and extra's line number."""
+    with open(os.path.join(ROOT, "cells", cell + ".yaml")) as f:
+        lines = f.read().splitlines(keepends=True)
+    hits = [i for i, line in enumerate(lines) if line.split("#")[0].rstrip().endswith(after)]
+    at = hits[count - 1] + (0 if replace else 1)
+    return "".join(lines[:at] + [extra + "\n"] + lines[at + replace:]), at + 1
+
+
+def test_repeated_dummies_are_refused(tmp_path):
+    text, line = repeated("pair_p", "dummies: 1", "    dummies: 2")
+    fails(write(tmp_path, text, "pair_p.yaml"), "arrays[0].dummies: is given twice",
+          f"on lines {line - 1} and {line}")
+
+
+@pytest.mark.parametrize("cell, after, extra, count, key", [
+    ("hold_switch", "cell: hold_switch", "cell: hold_switch2", 1, "cell"),
+    ("hold_switch", "pins: [A, H, SH, G1, G2, VDD, VSS]", "pins: [A, H]", 1, "pins"),
+    ("hold_switch", "l: 0.13", "    l: 0.13", 2, "arrays[1].l"),
+    ("pair_n", "A: {d: DA, g: GA, s: S, b: VSS}", "      A: {d: DA, g: GA, s: S, b: VSS}", 1, "arrays[0].nets.A"),
+])
+def test_a_key_given_twice_is_named(tmp_path, cell, after, extra, count, key):
+    text, line = repeated(cell, after, extra, count)
+    fails(write(tmp_path, text, cell + ".yaml"), f"{key}: is given twice, on lines {line - 1} and {line}")
+
+
+def test_a_key_given_twice_on_one_line_is_named(tmp_path):
+    text, line = repeated("pair_n", "B: {d: DB, g: GB, s: S, b: VSS}", "      B: {d: DB, g: GB, s: S, b: VSS, g: GA}",
+                          replace=True)
+    fails(write(tmp_path, text, "pair_n.yaml"), f"arrays[0].nets.B.g: is given twice, on line {line};")
+
+
+def test_keys_that_differ_in_case_are_not_a_repeat(tmp_path):
+    text, _ = repeated("pair_p", "dummies: 1", "    Dummies: 1")
+    fails(write(tmp_path, text, "pair_p.yaml"), "arrays[0].Dummies: is not a known key")
+
+
+def test_a_merged_key_may_be_overridden(tmp_path):
+    text, _ = repeated("pair_n", "nets:", "      <<: {A: {d: DB, g: GB, s: S, b: VSS}}")
+    r = spec.load(write(tmp_path, text, "pair_n.yaml"))
+    assert r.arrays[0].nets["A"]["d"] == "DA"
+
+
+def test_a_repeated_key_builds_nothing(tmp_path):
+    text, line = repeated("pair_p", "dummies: 1", "    dummies: 2")
+    p = write(tmp_path, text, "pair_p.yaml")
+    out = tmp_path / "build"
+    r = _build(tmp_path, [p], out)
+    assert r.returncode == 1
+    assert f"siklet: error: {p}: arrays[0].dummies: is given twice, on lines {line - 1} and {line}" in r.stderr
+    assert not out.exists() or not list(out.rglob("*.*"))
+
+
+@pytest.mark.parametrize("after, extra, key", [
+    ("step: 0.04m     # V", "  step: 0.08m", "trim.step"),
+    ("dp: 0.28", "shield:\n  dn: 0.3", "shield"),
+])
+def test_a_decision_given_twice_is_named(tmp_path, after, extra, key):
+    from siklet.sizing import hold
+    lines = hold.DEFAULT.read_text().splitlines(keepends=True)
+    at = next(i for i, line in enumerate(lines) if line.rstrip() == f"  {after}") + 1
+    p = write(tmp_path, "".join(lines[:at] + [extra + "\n"] + lines[at:]), "hold.yaml")
+    with pytest.raises(hold.DecisionError) as caught:
+        hold.load(p)
+    assert str(caught.value).startswith(f"{p}: {key}: is given twice, on lines "), caught.value
+
+
+def test_a_bias_decision_given_twice_is_named(tmp_path):
+    from siklet.sizing import bias
+    text = bias.DEFAULT.read_text().replace("ratio: 4 ", "ratio: 4\nratio: 9 ", 1)
+    p = write(tmp_path, text, "bias.yaml")
+    with pytest.raises(bias.DecisionError, match="ratio: is given twice, on lines"):
+        bias.load(p)
+
+
 # SIZES AT THE KIT MINIMUM AND ON THE GRID
 def test_w_just_under_minimum(tmp_path):
     d = recipe()
