@@ -308,6 +308,79 @@ Review of main at 4d9df4d: review table, bad input, tests and style
      - the three rows are in, with the locked reasons
      - signoff run (lock)
 
+Review of main at 4af2113: input clashes, partial views, the post script, stale figures and rows
+------------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 a key given twice
+     - pair_p.yaml with a second ``dummies: 2`` line built with exit 0 and 36 dummies; a repeated key in a decisions file was taken too, the last value winning
+     - medium
+     - the YAML loader refuses a key given twice in any mapping, at any depth, naming the file, the dotted key and both lines. Recipes and both decision files read through it.
+     - test_spec.py::test_repeated_dummies_are_refused, test_a_key_given_twice_is_named, test_a_decision_given_twice_is_named, test_a_bias_decision_given_twice_is_named
+   * - 2 cell names that clash
+     - pair_n with its array named pair_n wrote ``pair_n$1``, hold_switch with an array named M1_unit wrote ``M1_unit$1``, and two arrays of one device wrote ``nmos$2``
+     - medium
+     - the spec lists every cell that a tiler or the composer makes and refuses a clash before anything is drawn; each PCell copy is named after its unit; compose checks that no cell name is repeated or holds a ``$``
+     - test_build.py::test_no_cell_name_is_renamed, test_an_array_name_that_would_clash_is_refused, test_arrays_of_one_device_get_cells_of_their_own; test_compose.py::test_two_cells_of_one_name_are_refused
+   * - 3 views replaced one at a time
+     - with the GDS target made a folder, the build exited 1 and left the new .spice and .cdl beside the old GDS, and a .tmp file
+     - medium
+     - the old views are copied aside, the three new ones moved in, and on any failure the old ones are put back and no .tmp is left
+     - test_build.py::test_a_gds_target_that_is_a_folder_keeps_the_old_views, test_a_failed_replace_puts_back_every_view
+   * - 4 the same recipe, other bytes
+     - pair_n built with the other cells differed from a lone build from byte 293 on, with the same geometry; six of nine cells did
+     - low
+     - the GDS writer emits a cell's shapes in the layout's layer order, which the first PCell of the process set. The layers are now sorted before writing, so the comment is true.
+     - test_build.py::test_a_cell_built_with_the_others_matches_a_lone_build
+   * - 5 the post script passed bad logs
+     - ``core_droop_mv = 0.44986 garbage nan`` read as 0.44986; a log cut inside its last figure; a singular matrix, a failed measure and an iteration limit all passed
+     - high
+     - every deck prints ``end of bench`` last and the post script requires it as the last line. A figure line takes only meas's own window after the number. The singular matrix, iteration limit, failed measure, missing vector and any ngspice error void the run, in the wordings of real ngspice 45 logs.
+     - test_post.py (synthetic and real ngspice logs, a log cut at every character); test_benches.py::test_deck_without_end_line_voids_run, test_every_deck_prints_the_end_line_last
+   * - 6 fault patches applied with fuzz
+     - floor_20fa.patch applied only with fuzz 2 and described the old deck; hold_body_on_vss.patch applied 13 lines off its place
+     - medium
+     - both regenerated against the current files
+     - test_faults.py (git apply --check and patch -F0 on every patch); test_benches.py::test_floor_fault_patch_fails_the_floor_row; signoff faults
+   * - 7 G2 level cost ten times low
+     - doc/leakage-budget.md gave about 8 fA per 10 mV of G2 at ff; the review's deck gives 7.95 fA per mV
+     - high
+     - corrected from a run at each corner's zero point (8.10 fA per mV at ff); see DR18
+     - doc/studies/level_cost.py at commit b4fb67a
+   * - 8 stale pedestal and missing rows
+     - DR14 gave the pedestal of the 0.15 um switches; DR17 to DR21 had no rows
+     - low
+     - DR14 gives the 1.0 um core's -0.06 to -1.27 mV, and DR17 to DR21 stand open with their reasons
+     - this table
+   * - 9 two 'tool:' rows held false sentences
+     - the kit's deck flags Cont and Via1 to Via4 with no metal above (M1.c1 to M5.c1, in its extra rules), and Metal2 0.5 um lines 0.2 um apart raise M2.b
+     - medium
+     - both rows rewritten from runs of the deck on the smallest cases (signoff's three KLayout runs, run_drc.py with and without its tables, and signoff drc on a scratch copy of hold_cap). A table run of run_drc.py leaves the extra rules out, which is likely where the old sentence came from.
+     - test_vias.py (the deck on 23 planted vias, 8 listed misses); test_rules.py::test_deck_raises and the 0.20 and 0.22 um Metal2 cases
+   * - 10 cell:gates missing from pending
+     - the locked list holds cell:gates and the project's copy did not
+     - low
+     - the row is in, with the level costs
+     - signoff run (lock)
+   * - 11 to 14 tests the mutation run showed missing
+     - the --check of both sizing mains inverted, unit_count's floor raised to 2, the allowed-range text of hold errors inverted, and the options writer's note inverted each survived
+     - medium
+     - a test for each, shown to fail on its mutant in a scratch copy
+     - test_sizing_main.py; test_resistor.py::test_unit_count_around_one_unit; test_hold_sizing.py::test_refusal_gives_the_allowed_range; test_choose_options.py::test_uncommitted_bench_changes_are_noted
+   * - 15 the rstring fixture copied into itself
+     - with pytest's temporary folder inside the checkout, the whole-project copy nested until the path limit (one run filled about 45 GB)
+     - high
+     - the fixture copies siklet/, cells/, benches/ and the sign-off configuration with its includes, never its own temporary root
+     - test_resistor.py::test_project_copy_never_copies_into_itself; the rstring tests with a temporary root inside a scratch checkout
+
 Pair and mirror tilers
 ----------------------
 
