@@ -110,7 +110,7 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 
 | run | time | conditions |
 |---|---|---|
-| .ci/run | 290 s on 8 cores | commit e251865, a fresh clone with an empty HOME and an empty build/: 693 tests (and 13 listed misses) in 263 s, then signoff run (lock, drc, lvs, pex of nine cells, the spec rows and the rstring bench, four faults) |
+| .ci/run | 351 s on 8 cores | commit c7793bb, a fresh clone with an empty HOME and an empty build/: 915 tests (and 23 listed misses) in 320 s, then signoff run (lock, drc, lvs, pex of nine cells, the spec rows, four faults); other simulations shared the cores during the run |
 | leakage-budget study | 33 s on 8 cores | `python3 doc/studies/leakage_budget.py`, commit 66c7265: 20 sweep runs, 5 terminal runs and one mismatch run, not part of CI |
 | one droop run, extracted hold core | 1.6 to 1.8 s | `signoff sim signoff/shielded_sh.toml droop --corner tt --at vin=0.6`, 1e4 steps in the hold, commit 8faca1d, three runs; ngspice itself takes about 0.5 s of it, signoff's extraction the most of the rest |
 | one droop run, hold core schematic | 1.3 to 1.4 s | the same with --schematic |
