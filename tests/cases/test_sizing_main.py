@@ -77,3 +77,16 @@ def test_garbled_decisions_fail_and_keep_the_written_file(tree, module, written,
     assert run.returncode == 1, run.stdout + run.stderr
     assert str(tree / decisions) in run.stderr and "line" in run.stderr, run.stderr
     assert (tree / written).read_text() == committed
+
+
+def test_a_range_under_four_sigma_fails_and_keeps_the_include(tree):
+    decisions = tree / "cells" / "decisions" / "hold.yaml"
+    text = decisions.read_text()
+    assert "  range: 34m " in text
+    decisions.write_text(text.replace("  range: 34m ", "  range: 33.56m ", 1))
+    committed = (tree / "benches" / "trim.inc").read_text()
+    for words in ((), ("--check",)):
+        run = sizing(tree, "siklet.sizing.hold", *words)
+        assert run.returncode == 1, run.stdout + run.stderr
+        assert f"{decisions}: trim.range: 33.56 mV is under 4 sigma" in run.stderr, run.stderr
+        assert (tree / "benches" / "trim.inc").read_text() == committed

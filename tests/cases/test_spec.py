@@ -168,13 +168,13 @@ def test_a_repeated_key_builds_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("after, extra, key", [
-    ("step: 0.04m     # V", "  step: 0.08m", "trim.step"),
-    ("dp: 0.28", "shield:\n  dn: 0.3", "shield"),
+    ("step:", "  step: 0.08m", "trim.step"),
+    ("dp:", "shield:\n  dn: 0.3", "shield"),
 ])
 def test_a_decision_given_twice_is_named(tmp_path, after, extra, key):
     from siklet.sizing import hold
     lines = hold.DEFAULT.read_text().splitlines(keepends=True)
-    at = next(i for i, line in enumerate(lines) if line.rstrip() == f"  {after}") + 1
+    at = next(i for i, line in enumerate(lines) if line.startswith(f"  {after}")) + 1
     p = write(tmp_path, "".join(lines[:at] + [extra + "\n"] + lines[at:]), "hold.yaml")
     with pytest.raises(hold.DecisionError) as caught:
         hold.load(p)
