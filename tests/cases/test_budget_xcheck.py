@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from siklet.sizing import hold
 
 TERMINALS = ROOT / "doc" / "studies" / "leakage_budget" / "terminals.csv"
 CORNER, VIN = "ff_cold", 0.6
@@ -26,7 +27,7 @@ def study_rows():
     return rows
 
 
-def deck(subckt, code):
+def deck(subckt, code, decided):
     return "\n".join([
         "hold switch current into H at the study's ff_cold code",
         ".lib cornerMOSlv.lib mos_ff",
@@ -38,8 +39,8 @@ def deck(subckt, code):
         f"Vss vss 0 {-VIN}",
         "Vdd vdd vss 1.2",
         f"Vsh sh 0 {code:.6e}",
-        "Vg1 sh g1 0.28",
-        "Vg2 g2 sh 0.28",
+        f"Vg1 sh g1 {decided.dn}",
+        f"Vg2 g2 sh {decided.dp}",
         "",
         "* SWITCH, A ON SH; i(Vh) is the current out of the H pin into H",
         "Vh h_pin 0 0",
@@ -63,16 +64,16 @@ def test_switch_current_into_h_matches_study(built, tmp_path):
     code = float(rows["m1"]["code_mv"]) * 1e-3
     assert float(rows["m2"]["code_mv"]) * 1e-3 == code
 
-    # From the study's CSV, current into H positive: -115.33 fA (m1) + 448.847 fA (m2) = 333.517 fA.
+    # From the study's CSV, current into H positive: -27.67 fA (m1) + 39.79 fA (m2) = 12.11 fA.
     expected = (float(rows["m1"]["into_h_fa"]) + float(rows["m2"]["into_h_fa"])) * 1e-15
-    assert expected == pytest.approx(333.5e-15, rel=0.01)
+    assert expected == pytest.approx(12.11e-15, rel=0.01, abs=0)
 
     # The study's code is the zero of switch plus sense current, so the sense device must carry the opposite.
-    assert float(rows["sense"]["into_h_fa"]) * 1e-15 == pytest.approx(-expected, rel=0.01)
+    assert float(rows["sense"]["into_h_fa"]) * 1e-15 == pytest.approx(-expected, rel=0.01, abs=0)
 
     # RUN
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    (tmp_path / "deck.sp").write_text(deck(built / "spice" / "hold_switch.spice", code))
+    (tmp_path / "deck.sp").write_text(deck(built / "spice" / "hold_switch.spice", code, hold.load()))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, env=env)
     log = run.stdout + run.stderr
@@ -84,4 +85,4 @@ def test_switch_current_into_h_matches_study(built, tmp_path):
     # CHECK
     found = re.findall(r"^into_h_a = (\S+)$", log, re.M)
     assert len(found) == 1, log
-    assert float(found[0]) == pytest.approx(expected, rel=0.01)
+    assert float(found[0]) == pytest.approx(expected, rel=0.01, abs=0)

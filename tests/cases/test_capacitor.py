@@ -79,7 +79,7 @@ def _row(side):
 
 def test_unit_value_is_the_kit_relation():
     # 6.4 x 6.4 um, 40.96 um^2 x 1.5 fF + 25.6 um x 40 aF = 62.464 fF
-    assert sizing.cmim_value(6.4, 6.4) == pytest.approx(62.464e-15, rel=1e-12)
+    assert sizing.cmim_value(6.4, 6.4) == pytest.approx(62.464e-15, rel=1e-12, abs=0)
 
 
 def test_unit_value_agrees_with_the_kit_model_in_ngspice(tmp_path):
@@ -96,7 +96,7 @@ def test_unit_value_agrees_with_the_kit_model_in_ngspice(tmp_path):
     p = subprocess.run([exe, "-b", str(deck)], capture_output=True, text=True, timeout=120)
     m = re.search(r"^c_unit_f = (\S+)", p.stdout, re.M)
     assert m, f"ngspice printed no c_unit_f: {p.stdout[-1500:]}{p.stderr[-1500:]}"
-    assert float(m.group(1)) == pytest.approx(sizing.cmim_value(6.4, 6.4), rel=1e-4)
+    assert float(m.group(1)) == pytest.approx(sizing.cmim_value(6.4, 6.4), rel=1e-4, abs=0)
 
 
 def test_unit_side_solves_1pF_over_16_on_the_grid():
@@ -303,7 +303,7 @@ def test_extracted_c_h_against_hand(recipe, built, tmp_path):
     a = recipe.arrays[0]
     w, l = sizing.unit_size(a)
     # 16 x (40.96 um^2 x 1.5 fF/um^2 + 25.6 um x 40 aF/um) = 999.424 fF
-    assert capvalue.hand_value(16, 6.4, 6.4) == pytest.approx(999.424e-15, rel=1e-9)
+    assert capvalue.hand_value(16, 6.4, 6.4) == pytest.approx(999.424e-15, rel=1e-9, abs=0)
     r = capvalue.check(str(out), sizing.group_units(a), w, l, "H", "VSS")
     assert r.ok, r.message
     ex = capvalue.parse_extracted(str(out))
@@ -350,7 +350,7 @@ def test_check_fails_a_doubled_capacitor(tmp_path):
 def test_check_reads_continuation_lines_and_suffixes(tmp_path):
     body = "".join(f"X{k} H VSS cap_cmim\n+ l=6400n w=0.0064m\n" for k in range(16)) + "C1 VSS H 1f\n"
     r = capvalue.check(_netlist(tmp_path, body), 16, 6.4, 6.4)
-    assert r.ok and r.c_extracted_f == pytest.approx(HAND_F + 1e-15), r.message
+    assert r.ok and r.c_extracted_f == pytest.approx(HAND_F + 1e-15, rel=1e-6, abs=0), r.message
 
 
 @pytest.mark.parametrize("bad", ["Cw0 H VSS twelve\n", "X99 H VSS cap_cmim l=6.4u w=abc\n",

@@ -186,7 +186,7 @@ def test_allocations_past_the_design_total_are_refused(tmp_path, changes):
 def test_allocations_are_read_in_amperes():
     allocation = hold.load().allocation
     assert (allocation.half_step, allocation.tracking, allocation.sense, allocation.g2, allocation.g1) == \
-        pytest.approx((2e-15, 3e-15, 1e-15, 2e-15, 1e-15))
+        pytest.approx((2e-15, 3e-15, 1e-15, 2e-15, 1e-15), rel=1e-9, abs=0)
 
 
 # TRIM RANGE AGAINST THE OFFSET
