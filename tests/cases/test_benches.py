@@ -139,10 +139,11 @@ def droop_runs(project):
 def test_droop_matches_hand_calculation(droop_runs):
     run = pick(droop_runs, "ff_cold", 0.6)
 
-    # The code sits half a 0.04 mV step above the zero-current point, where the hold switch passes
-    # 217 fA/mV at ff_cold, 85 C (leakage-budget study, schematic): 0.02 mV * 217 fA/mV = 4.34 fA
-    # into H. Over 100 ms on the extracted 944 fF: 4.34e-15 A * 0.1 s / 944e-15 F = 0.46 mV, rising.
-    hand_mv = 0.02 * 217e-15 * 0.1 / 944e-15 * 1e3
+    # The code sits half a 0.04 mV step above the zero-current point, where the 0.15/0.13 um hold
+    # switch at dn = dp = 0.25 V passes 83.7 fA/mV at ff_cold, 85 C (leakage-budget study, switch.csv,
+    # schematic): 0.02 mV * 83.7 fA/mV = 1.67 fA into H. Over 100 ms on the extracted 944 fF:
+    # 1.67e-15 A * 0.1 s / 944e-15 F = 0.177 mV, rising.
+    hand_mv = 0.02 * 83.7e-15 * 0.1 / 944e-15 * 1e3
     assert abs(run["predicted_mv"] - hand_mv) <= 0.03 * hand_mv, run
 
     expected_mv = run["i_h_fa"] * HOLD_TIME / run["c_h_ff"] * 1e3
