@@ -9,7 +9,8 @@ class DecisionError(spec.SpecError):
 
 def read_decisions(path, keys):
     """A decisions file as {dotted key: value as written}. `keys` maps each top-level key to None for
-    a value or to the names of its own keys; every fault is a DecisionError naming the file and key."""
+    a value, to the names of its own keys, or to a mapping of its own keys to the same; every fault is a
+    DecisionError naming the file and key."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except OSError as e:
@@ -27,17 +28,22 @@ def read_decisions(path, keys):
     for section, names in keys.items():
         if section not in data:
             raise DecisionError(path, section, "is missing", ", ".join(names) if names else "a value is required")
-        block = data[section]
-        if names is None:
-            raw[section] = block
-            continue
-        if not isinstance(block, dict):
-            raise DecisionError(path, section, f"must be a mapping, not {spec._shown(block)}", ", ".join(names))
-        for key in block:
-            if key not in names:
-                raise DecisionError(path, f"{section}.{key}", "is not a known key", ", ".join(names))
-        for key in names:
-            if key not in block:
-                raise DecisionError(path, f"{section}.{key}", "is missing", "a value is required")
-            raw[f"{section}.{key}"] = block[key]
+        _take(path, section, data[section], names, raw)
     return raw
+
+
+def _take(path, where, block, names, raw):
+    if names is None:
+        raw[where] = block
+        return
+    if not isinstance(names, dict):
+        names = dict.fromkeys(names)
+    if not isinstance(block, dict):
+        raise DecisionError(path, where, f"must be a mapping, not {spec._shown(block)}", ", ".join(names))
+    for key in block:
+        if key not in names:
+            raise DecisionError(path, f"{where}.{key}", "is not a known key", ", ".join(names))
+    for key, inner in names.items():
+        if key not in block:
+            raise DecisionError(path, f"{where}.{key}", "is missing", "a value is required")
+        _take(path, f"{where}.{key}", block[key], inner, raw)

@@ -19,17 +19,17 @@ MISMATCH = Path(kit.KIT, "libs.tech", "ngspice", "models", "sg13g2_moslv_mismatc
 
 
 # ALLOWED VALUES
+DEVICE_KEYS = ("w", "l", "bias")
 KEYS = {
     "sense": ("topology", "w", "l", "bias", "cascode"),
     "switch": ("w", "l"),
     "shield": ("dn", "dp"),
     "trim": ("sigmas", "range", "step"),
-    "dda_first_pass": ("fold", "load", "miller"),
+    "dda_first_pass": {"fold": DEVICE_KEYS, "load": DEVICE_KEYS, "miller": None},
     "allocation": ("half_step", "tracking", "sense", "g2", "g1"),
     "calibration": ("vin", "temperature"),
     "fault": ("halved",),
 }
-DEVICE_KEYS = ("w", "l", "bias")
 NMOS = ("plain_nmos", "bootstrapped_nmos")
 TOPOLOGIES = NMOS + ("complementary_pair", "thick_nmos")
 
@@ -107,20 +107,6 @@ def load(path=DEFAULT):
     """Read and check the hold decisions; raise DecisionError naming the file and the key.
     The trim range is held against the DDA's offset by trim_range(), which needs the simulator."""
     raw = read_decisions(path, KEYS)
-
-    # first-pass devices
-    for device in ("fold", "load"):
-        key = f"dda_first_pass.{device}"
-        block = raw.pop(key)
-        if not isinstance(block, dict):
-            raise DecisionError(path, key, f"must be a mapping, not {spec._shown(block)}", ", ".join(DEVICE_KEYS))
-        for name in block:
-            if name not in DEVICE_KEYS:
-                raise DecisionError(path, f"{key}.{name}", "is not a known key", ", ".join(DEVICE_KEYS))
-        for name in DEVICE_KEYS:
-            if name not in block:
-                raise DecisionError(path, f"{key}.{name}", "is missing", "a value is required")
-            raw[f"{key}.{name}"] = block[name]
 
     def number(key, lo=0.0, hi=math.inf, unit="V", why="", scale=1.0):
         if hi == math.inf:
