@@ -1,14 +1,20 @@
+import math
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+from siklet import kit  # noqa: E402
 
 
 def _cell_name(yaml_path):
@@ -70,3 +76,53 @@ def refused(tmp_path, data, key, *words):
         assert w in run.stderr, run.stderr
     assert not list(out.rglob(f"{data['cell']}.*")), list(out.rglob("*"))
     return run.stderr
+
+
+# PLANTED CASES THROUGH THE KIT'S DECK
+def plant_cases(folder, cases, draw, top, pitch_um):
+    """One GDS in folder with every case as its own top cell, and a flat cell `top` holding them all on
+    a pitch; returns (path, {case name: its frame in top})."""
+    ly = db.Layout()
+    ly.dbu = kit.DBU
+    deck = ly.create_cell(top)
+    frames = {}
+    columns = math.ceil(math.sqrt(len(cases)))
+    for k, case in enumerate(cases):
+        cell = ly.create_cell(case.name)
+        draw(cell, case)
+        shift = db.DVector(pitch_um * (k % columns), pitch_um * (k // columns))
+        deck.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+        frames[case.name] = cell.dbbox().moved(shift).enlarged(1.0, 1.0)
+    deck.flatten(False)
+    path = folder / "planted.gds"
+    ly.write(str(path))
+    return path, frames
+
+
+def kit_drc_flags(path, frames, top, run_dir, *options):
+    """The kit's run_drc.py (no density) on path: ({case name: rules raised}, rules the deck ran,
+    report count, log). Every marker must lie in exactly one case's frame."""
+    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
+    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
+    cmd = [sys.executable, script, f"--path={path}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density",
+           *options]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
+    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    assert reports, f"the kit's DRC wrote no report (exit {p.returncode}): {log}"
+
+    flags, categories = {name: set() for name in frames}, set()
+    for report_path in reports:
+        report = rdb.ReportDatabase("")
+        report.load(str(report_path))
+        assert report.top_cell_name == top, f"a report of {report.top_cell_name}, not {top}"
+        categories |= {c.name() for c in report.each_category()}
+        for item in report.each_item():
+            rule = report.category_by_id(item.category_id()).name()
+            for value in item.each_value():
+                shape = value.edge_pair() if value.is_edge_pair() else value.polygon() if value.is_polygon() else value.box()
+                centre = shape.bbox().center()
+                owners = [name for name, frame in frames.items() if frame.contains(centre)]
+                assert len(owners) == 1, f"a {rule} marker at {centre} lies in {owners or 'no case'}"
+                flags[owners[0]].add(rule)
+    return flags, categories, len(reports), log

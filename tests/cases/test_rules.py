@@ -1,18 +1,16 @@
 import dataclasses
 import math
-import os
 import subprocess
 import sys
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from siklet import kit
 from siklet.checks import rules
 from siklet.checks.rings import CheckError
 
-from conftest import ROOT, _cell_name
+from conftest import ROOT, _cell_name, kit_drc_flags, plant_cases
 
 CELLS = sorted(_cell_name(p) for p in (ROOT / "cells").glob("*.yaml"))
 GRID = kit.GRID
@@ -220,54 +218,20 @@ def params(cases, deck=False):
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
     """One GDS with every case as its own top cell, and a flat cell holding them all on a pitch."""
-    ly = db.Layout()
-    ly.dbu = kit.DBU
-    deck = ly.create_cell(DECK_CELL)
-    frames = {}
-    columns = math.ceil(math.sqrt(len(CASES)))
-    for k, case in enumerate(CASES):
-        cell = ly.create_cell(case.name)
-        case.draw(cell)
-        shift = db.DVector(PITCH_UM * (k % columns), PITCH_UM * (k // columns))
-        deck.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
-        frames[case.name] = cell.dbbox().moved(shift).enlarged(1.0, 1.0)
-    deck.flatten(False)
-    path = tmp_path_factory.mktemp("rules") / "planted.gds"
-    ly.write(str(path))
-    return path, frames
+    return plant_cases(tmp_path_factory.mktemp("rules"), CASES, lambda cell, case: case.draw(cell), DECK_CELL,
+                       PITCH_UM)
 
 
 @pytest.fixture(scope="module")
 def deck_raised(planted, tmp_path_factory):
     """Every rule that the kit's deck raised, per case, from one run over the flat cell."""
     path, frames = planted
-    run_dir = tmp_path_factory.mktemp("deck")
-    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
-    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
     # TM2.bR is a recommended rule, which the deck runs unless --no_recommended is given.
-    cmd = [sys.executable, script, f"--path={path}", f"--run_dir={run_dir}", f"--topcell={DECK_CELL}",
-           "--no_density", *[f"--table={t}" for t in DECK_TABLES]]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
-    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    assert len(reports) == 1, f"the kit's DRC wrote {len(reports)} reports (exit {p.returncode}): {log}"
-
-    report = rdb.ReportDatabase("")
-    report.load(str(reports[0]))
-    assert report.top_cell_name == DECK_CELL, f"a report of {report.top_cell_name}, not {DECK_CELL}"
-    categories = {c.name() for c in report.each_category()}
+    flags, categories, reports, log = kit_drc_flags(path, frames, DECK_CELL, tmp_path_factory.mktemp("deck"),
+                                                    *[f"--table={t}" for t in DECK_TABLES])
+    assert reports == 1, f"the kit's DRC wrote {reports} reports: {log}"
     missing = set(rules.RULE_NAMES) - categories
     assert not missing, f"the deck did not run {sorted(missing)}: {log}"
-
-    flags = {name: set() for name in frames}
-    for item in report.each_item():
-        rule = report.category_by_id(item.category_id()).name()
-        for value in item.each_value():
-            shape = value.edge_pair() if value.is_edge_pair() else value.polygon() if value.is_polygon() else value.box()
-            centre = shape.bbox().center()
-            owners = [name for name, frame in frames.items() if frame.contains(centre)]
-            assert len(owners) == 1, f"a {rule} marker at {centre} lies in {owners or 'no case'}"
-            flags[owners[0]].add(rule)
     return flags
 
 

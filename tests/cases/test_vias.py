@@ -1,19 +1,14 @@
 import dataclasses
-import math
-import os
 import re
-import subprocess
-import sys
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from siklet import kit
 from siklet.checks.rings import CheckError
 from siklet.checks.vias import LANDINGS, LISTED, check_vias
 
-from conftest import ROOT, _cell_name
+from conftest import ROOT, _cell_name, kit_drc_flags, plant_cases
 
 CELLS = sorted(_cell_name(p) for p in (ROOT / "cells").glob("*.yaml"))
 GRID = int(round(kit.GRID / kit.DBU))
@@ -231,51 +226,15 @@ def script_sides(result):
 @pytest.fixture(scope="module")
 def planted_vias(tmp_path_factory):
     """One GDS with every deck case as its own top cell, and a flat cell holding them all on a pitch."""
-    ly = db.Layout()
-    ly.dbu = kit.DBU
-    deck = ly.create_cell(DECK_CELL)
-    frames = {}
-    columns = math.ceil(math.sqrt(len(DECK_CASES)))
-    for k, case in enumerate(DECK_CASES):
-        cell = ly.create_cell(case.name)
-        draw_case(cell, case)
-        shift = db.DVector(PITCH_UM * (k % columns), PITCH_UM * (k // columns))
-        deck.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
-        frames[case.name] = cell.dbbox().moved(shift).enlarged(1.0, 1.0)
-    deck.flatten(False)
-    path = tmp_path_factory.mktemp("vias") / "planted.gds"
-    ly.write(str(path))
-    return path, frames
+    return plant_cases(tmp_path_factory.mktemp("vias"), DECK_CASES, draw_case, DECK_CELL, PITCH_UM)
 
 
 @pytest.fixture(scope="module")
 def via_deck_raised(planted_vias, tmp_path_factory):
     """Every rule that the kit's deck raised, per case, from one run over the flat cell."""
     path, frames = planted_vias
-    run_dir = tmp_path_factory.mktemp("via_deck")
-    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
-    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
     # No --table: a table run leaves out sg13g2_maximal.drc, which holds M1.c1 to M5.c1 and V1.c1 to V4.c1.
-    cmd = [sys.executable, script, f"--path={path}", f"--run_dir={run_dir}", f"--topcell={DECK_CELL}", "--no_density"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
-    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    assert reports, f"the kit's DRC wrote no report (exit {p.returncode}): {log}"
-
-    flags, categories = {name: set() for name in frames}, set()
-    for report_path in reports:
-        report = rdb.ReportDatabase("")
-        report.load(str(report_path))
-        assert report.top_cell_name == DECK_CELL, f"a report of {report.top_cell_name}, not {DECK_CELL}"
-        categories |= {c.name() for c in report.each_category()}
-        for item in report.each_item():
-            rule = report.category_by_id(item.category_id()).name()
-            for value in item.each_value():
-                shape = value.edge_pair() if value.is_edge_pair() else value.polygon() if value.is_polygon() else value.box()
-                centre = shape.bbox().center()
-                owners = [name for name, frame in frames.items() if frame.contains(centre)]
-                assert len(owners) == 1, f"a {rule} marker at {centre} lies in {owners or 'no case'}"
-                flags[owners[0]].add(rule)
+    flags, categories, _, log = kit_drc_flags(path, frames, DECK_CELL, tmp_path_factory.mktemp("via_deck"))
     missing = set(DECK_SIDES) - categories
     assert not missing, f"the deck did not run {sorted(missing)}: {log}"
     return flags
