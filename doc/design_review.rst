@@ -28,22 +28,22 @@ while the hold benches were built.
    * - DR1 DDA input on H leaks through its drain overlap
      - a 4/1 um input on H with its drain on a 1.05 V fold node puts 905 fA into H at VIN 0.35 V, tt
      - high
-     - the H-side input is a bootstrapped lv nmos of 4/1 um in its own isolated p-well, body on source, drain 0.15 V above source. Its gate current is -334 fA at ff and moves by 0.37 fA over VIN, so the trim takes it out; the plain 4/1 um device moves by 4.1 pA. The complementary pair saturates the trim at every corner, and thick oxide misses VIN 0.35 V. The DDA itself is not built, so the row closes with cell:dda.
-     - leakage-budget study (doc/leakage-budget.md, section "Sense-device candidates"), commit 66c7265; cells/decisions/hold.yaml
+     - the H-side input is a bootstrapped lv nmos of 4/1 um in its own isolated p-well, body on source, drain 0.15 V above source. Its gate current is -334 fA at ff and moves by 0.37 fA over VIN, so the trim takes it out; the plain 4/1 um device moves by 4.1 pA. The complementary pair saturates the trim at every corner, and thick oxide misses VIN 0.35 V. The DDA itself is not built, so the row closes with cell:dda. Joint rerun (doc/studies/leakage_budget.py at commit 060610e): the sense device is now 1/0.5 um at 50 nA, whose gate current is -3.6 to -12.1 fA over the corners and moves 0.024 fA over VIN at ff with ideal bias.
+     - leakage-budget study, commit 66c7265, and its joint rerun at 060610e (doc/leakage-budget.md, sections "Decisions" and "Design points"); cells/decisions/hold.yaml
    * - DR2 the shielded switches alone miss 5 fA at ff
      - minimum M1 and M2 with gates at SH -/+ 0.28 V draw 50 to 144 fA at ff
      - high
-     - M1 and M2 are widened to 1.0/0.13 um and trimmed for zero current at 85 C, with dn = dp = 0.28 V, the most the rails reach at 1.08 V and VIN 0.8 V. With a 0.04 mV step the worst residual is 4.4 fA at ff (0.489 mV). The sizing code refuses dp above 0.28 V and dn above 0.35 V.
-     - leakage-budget study, commit 66c7265; test_hold_sizing.py (bounds); signoff sim droop at ff_cold on the extracted core, 4.27 fA
+     - M1 and M2 are widened to 1.0/0.13 um and trimmed for zero current at 85 C, with dn = dp = 0.28 V, the most the rails reach at 1.08 V and VIN 0.8 V. With a 0.04 mV step the worst residual is 4.4 fA at ff (0.489 mV). The sizing code refuses dp above 0.28 V and dn above 0.35 V. Joint rerun (doc/studies/leakage_budget.py at commit 060610e): with the small sense device the switches return to 0.15/0.13 um at dn = dp = 0.25 V. The slope at ff is 83.7 fA/mV, half a 0.04 mV step leaves 1.67 fA (2 fA allocated), and the extracted core's worst droop is 0.177 mV.
+     - leakage-budget study, commit 66c7265, and its joint rerun at 060610e; test_hold_sizing.py (bounds); signoff run droop on the extracted core
    * - DR3 the TG reference cancels itself at VIN 0.85 V, ff
      - the TG's net current is 8.6 fA at ff, VIN 0.85 V, so the ratio row asks under 0.86 fA of the shielded core
      - high
-     - worked first in the study: at the minimum size the TG alone leaks 8.6 fA there, ratio about 2. The TG reference takes the same 1.0/0.13 um switches and the same DDA, whose sense device sits on its hold node, so it leaks 457 fA at ff and VIN 0.85 V by op. The ratio bench on the cores (TG alone) gives a least ratio of 101.9 extracted and 65.6 on the schematic, at ff and VIN 0.85 V. The widening was chosen for the trim. The row stays open until cell:sh_tg exists.
-     - leakage-budget study, section "TG reference and the ratio row", commit 66c7265; ratio bench core_droop_ratio; pending row shielded_sh:spec:droop_ratio_85c
+     - worked first in the study: at the minimum size the TG alone leaks 8.6 fA there, ratio about 2. The TG reference takes the same 1.0/0.13 um switches and the same DDA, whose sense device sits on its hold node, so it leaks 457 fA at ff and VIN 0.85 V by op. The ratio bench on the cores (TG alone) gives a least ratio of 101.9 extracted and 65.6 on the schematic, at ff and VIN 0.85 V. The widening was chosen for the trim. Joint rerun (doc/studies/leakage_budget.py at commit 060610e): the TG reference keeps the kit's 0.15 um minimum, because no width gives it the shielded S/H's acquisition time at tt (every TG is faster). At ff and VIN 0.85 V it leaks -3.5 fA with the sense device on its node, 0.39 mV over 100 ms, so by op currents the row can reach at most 7.8 there against the 0.05 mV floor of the denominator. The core bench (TG alone) reads 39.6. The row stays open until cell:sh_tg exists, with this case as its risk.
+     - leakage-budget study, section "TG reference and the ratio row", commits 66c7265 and 060610e; doc/studies/tg_width.py; ratio bench core_droop_ratio; pending row shielded_sh:spec:droop_ratio_85c
    * - DR4 hold current may flow into H, and the body-on-VSS fault
      - with M1's body on VSS the net current falls, so that fault can't fail the droop row
      - medium
-     - part: the droop bench prints the signed droop beside its magnitude. The body fault is caught by the isolated-body check and by LVS of the patched layout, but not by the droop row: on a patched copy with the droop bench and stand-ins the worst droop is 1.824 mV (fs, VIN 0.35 V) with the 1.0/0.13 um switches, as the finding expected (0.751 mV at 0.15/0.13 um). That miss is listed.
+     - part: the droop bench prints the signed droop beside its magnitude. The body fault is caught by the isolated-body check and by LVS of the patched layout, but not by the droop row: on a patched copy with the droop bench and stand-ins the worst droop is 1.824 mV (fs, VIN 0.35 V) with the 1.0/0.13 um switches, as the finding expected (0.751 mV at 0.15/0.13 um). Back at 0.15/0.13 um with dn = dp = 0.25 V it is 0.907 mV (fs, VIN 0.35 V, signoff sim of a patched clone of commit c684b8e). That miss is listed.
      - test_rings_wells.py::test_body_on_vss_fails_the_wells_check; signoff fault hold_body_on_vss_lvs; signoff sim droop on the patched copy, run by hand; pending fault:hold_body_on_vss
    * - DR5 the simulator trap is abstol, not gmin
      - abstol 1e-20 makes stepping fail and the fallback transient op prints 107 pA for a 2.89 pA gate current
@@ -53,12 +53,12 @@ while the hold benches were built.
    * - DR6 the halved-input fault may not fire
      - a halved small partner shifts 7.6 mV, inside a 4-sigma trim of about 110 mV
      - medium
-     - the halved device is the main-pair partner on SH. Catch condition: a shift above 4 - 1.645 = 2.36 sigma (6.5 mV) fails the yield row. Forty Monte Carlo pairs at tt and 85 C shift by 41.3 mV halved, and every one needs a code outside +/-11.07 mV (yield 0.0, against 1.0 whole). The fault entry waits for the DDA and the yield bench.
-     - leakage-budget study, section "Halved-input fault", commit 66c7265; pending row fault:dda_input_halved
+     - the halved device is the main-pair partner on SH. Catch condition: a shift above 4 - 1.645 = 2.36 sigma (6.5 mV) fails the yield row. Forty Monte Carlo pairs at tt and 85 C shift by 41.3 mV halved, and every one needs a code outside +/-11.07 mV (yield 0.0, against 1.0 whole). At the joint rerun's point the range covers the whole first stage (4 sigma of 8.39 mV, +/-34 mV), and forty Monte Carlo first stages shift by -26.6 mV halved: 6 of 40 saturate (yield 0.85), none whole. The catch holds with less margin. The fault entry waits for the DDA and the yield bench.
+     - leakage-budget study, section "Halved-input fault", commit 66c7265; doc/studies/dda_offset.py at commit 060610e; pending row fault:dda_input_halved
    * - DR7 re-searching the trim at each VIN hides a residual
      - 0.35 to 0.85 mV of follower error across VIN at 11 to 32 fA/mV is up to 8 fA
      - medium
-     - the benches find one code at VIN 0.6 V by op analyses and hold it. In the budget the held code leaves at most 0.23 fA, from the sense device. The DDA's finite gain is the larger term: at 66 dB it moves SH - H by 0.125 mV between VIN 0.6 V and either end, 26 fA at ff (2.9 mV), so the loop gain must reach about 81 dB at ff and 85 C. Open until the DDA exists.
+     - the benches find one code at VIN 0.6 V by op analyses and hold it. In the budget the held code leaves at most 0.23 fA, from the sense device. The DDA's finite gain is the larger term: at 66 dB it moves SH - H by 0.125 mV between VIN 0.6 V and either end, 26 fA at ff (2.9 mV), so the loop gain must reach about 81 dB at ff and 85 C. At the joint rerun's point the tracking allocation (3 fA at 0.0837 fA/uV) asks 35.9 uV over VIN, 76.9 dB. Open until the DDA exists.
      - leakage-budget study, section "Trim range, step and calibration", commit 66c7265; pending rows shielded_sh:spec:droop_85c and cell:dda
    * - DR8 CI time and the 10 s row
      - about 190 hold runs take 24 to 47 min on 8 cores and 95 to 185 min on 2
@@ -68,8 +68,8 @@ while the hold benches were built.
    * - DR9 the 10 s, 27 C stretch row may be out of reach
      - about 9 fA of gate tunnelling at 27 C, where 1 mV in 10 s needs 0.1 fA
      - low
-     - out of reach for every candidate by analysis: at 27 C the zero-current point lies beyond the trim range at four of five corners, and the best worst-corner figure over 10 s is 845 mV (bootstrapped 0.5/0.5 um); the decided design gives 1826 mV (fs). First of three recorded attempts. No droop10 bench yet.
-     - leakage-budget study, section "Rows out of reach", commit 66c7265; pending row stretch:droop_10s_27c
+     - out of reach for every candidate by analysis: at 27 C the zero-current point lies beyond the trim range at four of five corners, and the best worst-corner figure over 10 s is 845 mV (bootstrapped 0.5/0.5 um); the decided design gives 1826 mV (fs). First of three recorded attempts. The second, at the joint rerun's point, gives 13.7 mV at ss, where the zero lies beyond the trim range, and no design point that passes the budget's checks does better. No droop10 bench yet.
+     - leakage-budget study, section "Rows out of reach", commits 66c7265 and 060610e; pending row stretch:droop_10s_27c
    * - DR10 kit issues that touch the first cells
      - public reports of KLayout LVS failing on nBuLay-isolated NMOS, a cap_cmim counted twice by Magic, cap_cmim ignoring m=
      - medium
@@ -88,13 +88,13 @@ while the hold benches were built.
    * - DR13 the ratio measures the stand-in's offset
      - the ratio runs from 1.6 to 184 on a 0.02 mV choice of stand-in offset at ff, VIN 0.85 V
      - high
-     - the ratio bench floors the denominator at 0.05 mV, and the calibration puts the stand-in half a trim step (0.02 mV of a 0.04 mV step) off the zero-current point found at VIN 0.6 V. On the hold core the least ratio is 101.9 (ff_cold, VIN 0.85 V) with the 1.0/0.13 um switches; it was 13.99 at 0.15/0.13 um. The row stays open until the whole block exists.
+     - the ratio bench floors the denominator at 0.05 mV, and the calibration puts the stand-in half a trim step (0.02 mV of a 0.04 mV step) off the zero-current point found at VIN 0.6 V. On the hold core the least ratio was 101.9 (ff_cold, VIN 0.85 V) with the 1.0/0.13 um switches and is 39.6 at the joint rerun's 0.15/0.13 um and dn = dp = 0.25 V (signoff run on a clone of commit c684b8e). The row stays open until the whole block exists.
      - test_benches.py::test_ratio_at_fast_corner, test_ratio_floors_small_droop; pending row shielded_sh:spec:droop_ratio_85c
    * - DR14 the hold pedestal is larger than the cross-check band
      - a pedestal of -0.0795 mV counted in the droop gives 0.079 mV of error beyond 30 %
      - medium
-     - the window starts 50 us after the hold edge, and the step across the edge prints as pedestal_mv. On the extracted hold core with the 1.0/0.13 um switches it is -0.06 (fs, VIN 0.85 V) to -1.27 mV (sf, VIN 0.35 V), every corner and VIN negative; it was -0.57 to +0.03 mV at 0.15/0.13 um. Moving the edge by three steps leaves the droop unchanged to five digits. No row gates the pedestal.
-     - test_benches.py::test_droop_ignores_hold_edge_time; pedestal figures from signoff run of commit 4af2113 (CI on a fresh clone)
+     - the window starts 50 us after the hold edge, and the step across the edge prints as pedestal_mv. On the extracted hold core with the 1.0/0.13 um switches it was -0.06 (fs, VIN 0.85 V) to -1.27 mV (sf, VIN 0.35 V), every corner and VIN negative (signoff run of commit 4af2113). Back at 0.15/0.13 um with dn = dp = 0.25 V it is -0.36 (sf, VIN 0.35 V) to +0.02 mV (fs, VIN 0.85 V) (signoff run on a clone of commit c684b8e). Moving the edge by three steps leaves the droop unchanged to five digits. No row gates the pedestal.
+     - test_benches.py::test_droop_ignores_hold_edge_time; pedestal figures from signoff run
    * - DR15 the 20 fA line and the prediction's C ignore the capacitor corners
      - 20 fA droops 2.219 mV at bcs, so the line is 18.0 fA there
      - low
@@ -126,8 +126,10 @@ Plan review, third round, DR17 to DR21
 --------------------------------------
 
 DR17 to DR21 are the third round of the document "Design review of the Siklet plan" (section Third
-round), read before the DDA work. They all bear on the DDA, the shield levels and the joint rerun of
-the hold budget, none of which is built, so each stays open with its reason.
+round), read before the DDA work. The joint rerun of the hold budget (doc/leakage-budget.md) moved the
+operating point to a 1/0.5 um sense device at 50 nA, 0.15/0.13 um switches and dn = dp = 0.25 V, and
+turned the allocations into targets for the DDA and the gates cell. Neither is built, so each row stays
+open until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -139,30 +141,30 @@ the hold budget, none of which is built, so each stays open with its reason.
      - fix, or reason for none
      - test or run
    * - DR17 the sense device's gate current moves with VIN
-     - ff, 85 C, a plain mirror tail: the sense current goes 0.492 to 0.542 uA over VIN and its gate current 327.0 to 364.9 fA, so the code found at VIN 0.6 V leaves 21.2 fA at VIN 0.35 V
+     - ff, 85 C, a plain mirror tail: the 4/1 um sense current goes 0.492 to 0.542 uA over VIN and its gate current 327.0 to 364.9 fA, so the code found at VIN 0.6 V leaves 21.2 fA at VIN 0.35 V
      - high
-     - open: the DDA is not built. Its target (the sense gate current within 1 fA over VIN at 85 C, by op, with a tail that does not follow VIN) and the term in the budget's table of VIN-dependent costs come with the joint rerun of the budget and the DDA's track bench.
-     - pending rows cell:dda and shielded_sh:spec:droop_85c
+     - part: the budget's cost table reads the sense gate current's cost at each corner's zero point, 0.189 fA per mV of Vds and 0.249 fA per 1 % of current at ff for the new 1/0.5 um device at 50 nA (0.97 and 3.7 for the old one). The 1 fA allocation asks Vds within 2.65 mV and current within 2.0 % over VIN, which is now in cell:dda. Open until the DDA's track bench reads it.
+     - doc/studies/leakage_budget.py at commit 060610e (costs.csv, sense_costs.csv); pending row cell:dda
    * - DR18 the G2 level costs ten times the budget note's figure
      - switches alone at the ff zero: dp 0.275 and 0.285 V give -31.6 and +47.9 fA, 7.95 fA per mV, where the leakage budget note said about 8 fA per 10 mV
      - high
-     - part: the note is corrected from a run of the 1.0/0.13 um switch at each corner's zero point, 8.10 fA per mV of G2 - SH and -0.63 fA per mV of G1 - SH at ff, 85 C. The old figure was the one-trim-code study's, run on the 0.15/0.13 um switch. Separate G1 and G2 allocations and the generator's headroom come with the joint rerun and the gates cell.
-     - doc/studies/level_cost.py at commit b4fb67a (doc/leakage-budget.md, section "Switch size and shield levels"); pending row cell:gates
+     - part: the note was corrected first from a run of the 1.0/0.13 um switch (8.10 fA per mV, commit b4fb67a). At the new point the cost table gives 0.575 fA per mV of G2 - SH at ff and 0.219 fA per mV of G1 - SH at fs, read at the zero with the sense device, so G2 and G1 take separate allocations (2 and 1 fA) and targets (3.48 and 4.57 mV over VIN). A second deck reads the G2 cost to 5 %. dp = 0.25 V leaves G2 0.10 V below VDD at 1.2 V and VIN 0.85 V and 0.03 V at 1.08 V and VIN 0.8 V. Open until the gates cell meets the targets.
+     - doc/studies/leakage_budget.py at commit 060610e; test_cost_xcheck.py::test_g2_cost_at_ff_against_a_second_deck; pending row cell:gates
    * - DR19 tail headroom is smallest cold
      - the sense source at VIN 0.35 V sits 0.145 V above VSS at ss, 85 C but 0.041 V at ss, -40 C, where the tail sink leaves saturation
      - high
-     - open: the DDA's headroom figure is to be printed at every locked corner at its own temperature, with the ss, -40 C crossing reported and mended or listed.
-     - pending rows cell:dda and study:crossings
+     - part: the headroom is read at every locked corner at its own temperature and supply. The new sense device keeps 0.119 V at least (sf, 27 C), and 0.026 V at the ss, -40 C, 1.08 V crossing, where no cascoded tail stays saturated. The crossing is listed for the DDA.
+     - doc/studies/leakage_budget.py at commit 060610e (headroom.csv); pending rows cell:dda and study:crossings
    * - DR20 the start-up target can't be met at the trim ends
-     - at a range-end code the DDA sets SH - H near +/-11 mV by design, so "SH within 1 mV of H" fails every good part
+     - at a range-end code the DDA sets SH - H near the range end by design, so "SH within 1 mV of H" fails every good part
      - medium
-     - the target is now SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. Open until the DDA's start-up bench exists.
+     - the target is SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. Open until the DDA's start-up bench exists.
      - pending row cell:dda
    * - DR21 the plan's allocations already fill the limit
      - at ff, 85 C the half step, 25 uV of tracking, two levels at 5 mV and the sense drift add to 17.9 fA against 18.0 fA at bcs
      - high
-     - open: one table of VIN-dependent costs with allocations that sum to 9 fA comes with the joint rerun of the budget, which may move the sense device, the switch width, dn and dp. The level costs of DR18 are the first column of that table.
-     - pending rows cell:dda, cell:gates and shielded_sh:spec:droop_85c
+     - part: one table of VIN-dependent costs at each corner's zero, and allocations of 2, 3, 1, 2 and 1 fA that the sizing code refuses past 9 fA in all. With every cause at its target the worst corner spends 8.84 fA (ff), 0.98 mV. Open until the DDA and the gates cell meet their targets.
+     - doc/studies/leakage_budget.py at commit 060610e; test_hold_sizing.py (9.00 fA passes, 9.01 fA refused)
 
 Second review of the plan, cases 1 to 3
 ---------------------------------------
@@ -380,6 +382,51 @@ Review of main at 4af2113: input clashes, partial views, the post script, stale 
      - high
      - the fixture copies siklet/, cells/, benches/ and the sign-off configuration with its includes, never its own temporary root
      - test_resistor.py::test_project_copy_never_copies_into_itself; the rstring tests with a temporary root inside a scratch checkout
+   * - 16 the kit-LVS wrapper reads swapped resistor ends as a mismatch
+     - while item 4 was mended, a copy of the layout into a fresh one changed the instance order, the kit's deck then numbered the rppd ends of bias_r and rpair the other way round, and siklet.checks.kitlvs reported a symmetric resistor's swapped terminals as devices only in the schematic or the layout, although the deck printed a match
+     - low
+     - open: the build keeps the instance order, so no emitted cell shows it, but the wrapper's verdict on a resistor still depends on the drawing order
+     - none yet; found in a scratch build
+
+Joint rerun of the hold budget
+------------------------------
+
+What the joint rerun of the hold budget with the DDA's first sizing pass showed (doc/leakage-budget.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 fA comparisons that could not fail
+     - pytest.approx keeps an absolute tolerance of 1e-12 even when rel is given, so every comparison of a current in A or a capacitance in F passed whatever the value: the terminal cross-check passed 29.8 fA against 12.1 fA, and a probe bug in the budget's figures passed too
+     - high
+     - every such comparison now sets abs=0 with its relative band, in test_budget.py, test_budget_xcheck.py, test_capacitor.py and test_hold_sizing.py
+     - the same tests, shown to fail on planted errors in a scratch copy
+   * - 2 the TG width rule gives no width
+     - every TG from 0.15 to 0.30 um acquires faster than the shielded S/H at tt, whose S1 is the 0.15 um TG itself with M1 and M2 in series (0.208 against 0.299 us)
+     - medium
+     - the TG keeps the kit's 0.15 um minimum, the width that leaks least and so makes the ratio row hardest. The rule's search and its edge checks have tests.
+     - doc/studies/tg_width.py at commit 060610e; test_tg_width.py
+   * - 3 the ratio row at ff, VIN 0.85 V
+     - with the sense device on its node the 0.15 um TG leaks -3.5 fA there, 0.39 mV over 100 ms, under ten times the 0.05 mV floor of the ratio's denominator
+     - high
+     - open: by op currents the row can reach at most 7.8 at that point. The core bench (TG alone, no sense device) reads 39.6, and the ratio bench must gain the sense device on the TG's node before the row means anything. Recorded as the row's risk.
+     - doc/studies/leakage_budget.py at commit 060610e (tg.csv); pending row shielded_sh:spec:droop_ratio_85c
+   * - 4 a trim range at 4 sigma to the microvolt
+     - the sizing code refuses a range under 4 sigma, and a range set to 4 sigma rounded up to 0.01 mV sat 2 uV above it, so any drift of the kit or simulator would refuse the decisions file
+     - low
+     - the range is 34 mV, 1.3 % above 4 sigma, and a test holds it within 2 % so that it can't widen to hide the halved-input fault
+     - test_hold_sizing.py::test_committed_range_is_the_least_range_with_little_margin
+   * - 5 the halved-input catch narrows
+     - with the whole first stage in the range, 6 of 40 halved samples saturate (yield 0.85 against 0.95)
+     - medium
+     - open: the catch holds, with less margin than the pair alone gave. 40 samples put the true fraction between about 7 % and 29 % (95 %, Wilson), so the 500-sample run decides it.
+     - doc/studies/dda_offset.py at commit 060610e; pending rows fault:dda_input_halved and run:mc500
 
 Pair and mirror tilers
 ----------------------

@@ -10,9 +10,9 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 | cell | contents | pins |
 |---|---|---|
 | hold_cap | hold capacitor C_H, 1 pF of cap_cmim (4 x 4 units of 6.4 um, one ring of dummies), top plate on H, leaving on TopMetal2 | H VSS |
-| hold_switch | M1 lv nmos in an isolated p-well and M2 lv pmos in an n-well, both 1.0/0.13 um between A and H, bodies on the shield net SH, each in a ptap guard ring | A H SH G1 G2 VDD VSS |
+| hold_switch | M1 lv nmos in an isolated p-well and M2 lv pmos in an n-well, both 0.15/0.13 um between A and H, bodies on the shield net SH, each in a ptap guard ring | A H SH G1 G2 VDD VSS |
 | sh_shielded | the shielded S/H's hold core: M1, M2 and C_H composed, 3748 um^2 | A H SH G1 G2 VDD VSS |
-| sh_tg_core | the TG reference's core: a 1.0/0.13 um lv TG with bodies on the rails, and C_H | A H G1 G2 VDD VSS |
+| sh_tg_core | the TG reference's core: a 0.15/0.13 um lv TG (the kit's minimum) with bodies on the rails, and C_H | A H G1 G2 VDD VSS |
 | pair_n | lv nmos pair, 4/1 um units of two fingers, ABBA/BAAB, one ring of dummies, ptap guard ring | DA DB GA GB S VSS |
 | pair_p | lv pmos pair, 4/1 um units, ABBA in one row, one ring of dummies, n-well on VDD, ptap guard ring | DA DB GA GB S VDD VSS |
 | mirror_p | lv pmos mirror 1:1:2, 2/2 um units, CABCCBAC, A diode-connected, one ring of dummies | G D1 D2 VDD VSS |
@@ -46,7 +46,7 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
 
 - The calibration finds the zero-current offset at VIN 0.6 V by a dc sweep with H held, puts the
   stand-in half a trim step (0.02 mV) off it, and holds that code at every VIN. The trim range
-  (+/-11.07 mV), its step (0.04 mV), dn, dp and the calibration VIN come from benches/trim.inc, which
+  (+/-34 mV), its step (0.04 mV), dn, dp and the calibration VIN come from benches/trim.inc, which
   `python3 -m siklet.sizing.hold` writes from cells/decisions/hold.yaml.
 - Ground sits at the held value. The kit's cap_cmim has a 55 mohm series resistor, and at 0.35 to
   0.85 V against ground its rounding gives 1 to 5 mV of false drift per 100 ms on C_H.
@@ -63,13 +63,17 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
   VIN given, so a hand rerun of such a copy at the rows' conditions takes
   `--at vin=0.6 --at temp=85 --at vdd=1.2`. At ff_cold's own -40 C and 1.32 V the hold core's zero
   point lies outside the trim range: a copy of the droop bench run there saturates the code at
-  -11.07 mV and reads 10.8 mV (signoff sim on commit 4af2113, VIN 0.6 V).
+  -34 mV and reads 0.99 mV (signoff sim on commit 242d735, VIN 0.6 V).
 
 ## Leakage budget
 
-doc/leakage-budget.md budgets every current into H at 85 C, per corner and VIN, and fixes the sense
-device, the switch size, dn, dp and the trim. `python3 doc/studies/leakage_budget.py` reruns it (about
-35 s on 8 cores) and rewrites the tables in doc/studies/leakage_budget/. CI does not rerun it.
+doc/leakage-budget.md budgets every current into H at 85 C, per corner and VIN, reads what each term
+that moves with VIN costs at the zero point, and fixes the sense device, the switch size, dn, dp, the
+trim and the targets of the DDA and the gates cell. `python3 doc/studies/leakage_budget.py` reruns it
+(46 s on 6 processes) and rewrites the tables in doc/studies/leakage_budget/.
+`python3 doc/studies/dda_offset.py` checks the trim range's sigma with a Monte Carlo of the DDA's first
+sizing pass, and `python3 doc/studies/tg_width.py` applies the TG reference's width rule. CI runs none
+of the three; tests read their committed tables.
 
 ## Set-up and test
 
@@ -111,7 +115,7 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 | run | time | conditions |
 |---|---|---|
 | .ci/run | 351 s on 8 cores | commit c7793bb, a fresh clone with an empty HOME and an empty build/: 915 tests (and 23 listed misses) in 320 s, then signoff run (lock, drc, lvs, pex of nine cells, the spec rows, four faults); other simulations shared the cores during the run |
-| leakage-budget study | 33 s on 8 cores | `python3 doc/studies/leakage_budget.py`, commit 66c7265: 20 sweep runs, 5 terminal runs and one mismatch run, not part of CI |
+| leakage-budget study | 46 s on 6 processes | `python3 doc/studies/leakage_budget.py --jobs 6`, commit 060610e: 71 ngspice runs (sweeps, cost and terminal ops, headroom), not part of CI |
 | one droop run, extracted hold core | 1.6 to 1.8 s | `signoff sim signoff/shielded_sh.toml droop --corner tt --at vin=0.6`, 1e4 steps in the hold, commit 8faca1d, three runs; ngspice itself takes about 0.5 s of it, signoff's extraction the most of the rest |
 | one droop run, hold core schematic | 1.3 to 1.4 s | the same with --schematic |
 

@@ -1,180 +1,173 @@
 # Leakage budget of the hold node
 
-The shielded S/H holds H on C_H while the DDA drives drain, source and body of both hold switches to SH, its own copy of H. Four kinds of terminal touch H: the drains of M1 and M2, the gate of the DDA's H-side sense device and the MIM top plate. This note budgets every current into H at 85 C, at all five locked corners and at VIN 0.35, 0.6 and 0.85 V, and records the decisions that follow. The sizing code reads them from cells/decisions/hold.yaml.
+The shielded S/H holds H on C_H while the DDA drives drain, source and body of both hold switches to SH, its own copy of H. Four kinds of terminal touch H: the drains of M1 and M2, the gate of the DDA's H-side sense device and the MIM top plate. This note budgets every current into H at 85 C, at all five locked corners and at VIN 0.35, 0.6 and 0.85 V, and records the operating point that the DDA is sized for. The sizing code reads it from cells/decisions/hold.yaml.
+
+The trim cancels whatever is constant, so what counts is every term that moves with VIN once the code found at VIN 0.6 V is held. The droop row allows 20 fA (18 fA at bcs capacitance), and we design for 9 fA, half of it.
 
 ## Decisions
 
 | item | decision | reason |
 |---|---|---|
-| sense device | bootstrapped lv nmos, 4/1 um, in its own isolated p-well, body on source, drain held 0.15 V above source by a cascode from SH, 0.5 uA | its gate current stays within 0.4 fA over VIN; 4/1 is the smallest of the study's bootstrapped sizes whose source sits at least 0.1 V above VSS at VIN 0.35 V, ss, 85 C |
-| M1, M2 | W/L = 1.0/0.13 um (was 0.15/0.13) | the switches' off conductance is the trim's lever; at 0.15 um it cannot absorb the sense device's gate current at the slow corners within the trim range; the pedestal grows to 1.27 mV |
-| shield levels | dn = dp = 0.28 V | dp is the most the rails reach at 1.08 V and VIN 0.8 V; lower levels raise the slope and the quantisation residual |
-| trim range | +/-11.07 mV | 4 sigma of the main pair's offset, 2.77 mV, from the kit's mismatch parameters |
-| trim step | 0.04 mV (555 codes) | half a step leaves at most 4.4 fA at ff, under the 5 fA design target, before the DDA's gain error |
+| sense device | bootstrapped lv nmos 1/0.5 um in its own isolated p-well, body on source, drain 0.15 V above source, 50 nA | gate current 3.6 (ss) to 12.1 fA (ff) at 85 C, which the trim takes out; 1.25 uS leaves the DDA 2.1 us of settling against the 4 us target; source at least 0.119 V above VSS at VIN 0.35 V at every locked corner |
+| M1, M2 | 0.15/0.13 um (was 1.0/0.13) | the small sense device no longer needs a wide switch to absorb its gate current, and each cost below scales with the switch width |
+| shield levels | dn = dp = 0.25 V (was 0.28 V) | 0.10 V of headroom for the level generator at both ends: G1 above VSS at VIN 0.35 V, and G2 below VDD at 1.2 V and VIN 0.85 V |
+| trim range | +/-34 mV | 4 sigma of the whole DDA's input offset is 33.57 mV (main pair, fold and load of the first sizing pass) |
+| trim step | 0.04 mV (1701 codes) | half a step costs 1.67 fA at ff, within the 2 fA allocation |
+| DDA first sizing pass | pmos fold sources 1/4 um at 100 nA, nmos load mirror 1/4 um at 50 nA, Miller capacitor 0.2 pF, tail twice the sense current | the plan's feasibility probe; it sets the offset and the settling time |
+| allocations | half step 2 fA, tracking 3 fA, sense gate current 1 fA, G2 2 fA, G1 1 fA; 9 fA in all | the plan's split; the sizing code refuses a sum above 9 fA |
 | calibration | one code per part, found by op analyses at VIN 0.6 V and the row's own temperature, then held at every VIN | the moving part is what a per-VIN search would hide |
-| halved-input fault | the main-pair device on SH is halved in width | it shifts the offset by 41 mV, beyond the trim range, so every sample saturates |
+| halved-input fault | the main-pair partner on SH at half width | it shifts the offset by 26.6 mV, so 6 of 40 samples need a code beyond the range |
 
-The trim range, step, dn, dp and calibration VIN reach the benches through benches/trim.inc, written by `python3 -m siklet.sizing.hold` from the decisions file.
+The trim range, step, dn, dp and calibration VIN reach the benches through benches/trim.inc, written by `python3 -m siklet.sizing.hold`, which also refuses a range under 4 sigma of the offset it computes.
 
-## What was run
+## Costs that move with VIN
 
-- Runner: doc/studies/leakage_budget.py. It types one op-sweep deck per corner, temperature and option set into build/studies/leakage_budget, runs them one thread each, in parallel, and writes the tables in doc/studies/leakage_budget/. Each table's first line names the commit that made it.
-- Devices are the kit's sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, typed as instances into the decks (ngspice 45, IHP SG13G2 models as installed). The hold capacitance per corner is an ac of the netlister's hold_cap view (901, 1000 and 1098 fF at bcs, typ and wcs). Extraction adds 4 to 5 %, so the droop figures here are slightly pessimistic.
-- Bias: ground sits at H, SH = H + vos, G1 = SH - dn, G2 = SH + dp, VSS = -VIN, VDD = VSS + 1.2 V. SH - H is swept from -40 to +40 mV in 0.1 mV steps at each VIN.
-- Sense devices are ideal-current biased at 0.5 uA. A bootstrapped device's drain is an ideal source 0.15 V above its source, and a plain device's drain sits on a 1.05 V fold node.
-- Options: gmin = abstol = 1e-15. The benches' pair (1e-18, 1e-20) fails gmin and source stepping on these decks, even with ground at H. Every switch terminal is driven by a source, so the options only decide convergence. Every current was compared with ngspice's defaults (1e-12). The worst difference is 0.64 of a band of 1 % + 0.2 fA (fs, W/L 0.15/1 um, at SH = H).
-- The terminal split comes from the PSP model's own operating-point values (ids, igd, igs, ijd, ijs, igidl). The runner checks that the parts add up to the ammeter on H, and that the device's reported drain or source is the terminal on H, because PSP swaps them when Vds changes sign.
-- Mismatch: forty main pairs with the kit's mismatch library (mos_tt_mismatch, 85 C, seed 20261224) with the partner whole, and forty with it halved.
+Each cost is read by op at that corner's zero point, with the switch and the sense device on H and SH - H set where the net current is zero. The zero point and the point SH = H give different costs, so the zero is the one that counts. Every cause is moved to either side of the decided value. 85 C, VIN 0.6 V, decided design:
 
-Runs behind every figure below: doc/studies/leakage_budget.py at commit 66c7265 on 2026-12-24, all five corners at 85 C and 27 C with two option sets each, 33 s on 8 cores.
+| corner | zero mV | half step fA | tracking fA/uV | sense Vds fA/mV | sense current fA/% | G2 - SH fA/mV | G1 - SH fA/mV |
+|---|---|---|---|---|---|---|---|
+| ff | -0.421 | -1.674 | 0.0837 | 0.189 | -0.249 | 0.575 | -0.185 |
+| tt | -0.558 | 0.153 | 0.0076 | 0.029 | -0.076 | 0.079 | -0.019 |
+| ss | 0.319 | -0.026 | 0.0013 | 0.010 | -0.031 | 0.013 | 0.006 |
+| sf | -1.745 | -0.273 | 0.0137 | 0.016 | -0.048 | 0.487 | -0.018 |
+| fs | 0.695 | 0.278 | 0.0139 | 0.073 | -0.130 | 0.018 | 0.219 |
+
+ff is the worst corner for every cost but G1, where fs is. Each allocation over the worst cost gives the target that the DDA and the gates cell are sized for:
+
+| term | allocation | worst cost | target |
+|---|---|---|---|
+| half a trim step | 2 fA | 83.7 fA/mV of SH - H (ff) | step at most 0.048 mV; 0.04 mV decided |
+| DDA tracking error, SH - H at each VIN minus that at 0.6 V | 3 fA | 0.0837 fA/uV (ff) | 35.9 uV, 76.9 dB of loop gain over 0.25 V |
+| sense gate current, half through Vds and half through current | 1 fA | 0.189 fA/mV, 0.249 fA/% (ff) | Vds within 2.65 mV and current within 2.0 % over VIN |
+| G2 - SH | 2 fA | 0.575 fA/mV (ff) | 3.48 mV over VIN |
+| G1 - SH | 1 fA | 0.219 fA/mV (fs) | 4.57 mV over VIN |
+
+- With every cause at its target the worst corner spends 8.84 fA (ff), 0.98 mV over 100 ms on 901 fF. The allocations add to 9.0 fA.
+- The tracking target asks 77 dB where the plan asked 80 dB of loop gain. The DDA keeps its 80 dB design target, which leaves margin for common-mode error.
+- At the first budget's design (4/1 um sense at 0.5 uA, 1.0/0.13 um switch, dn = dp = 0.28 V) the same costs at ff were 211 fA per mV of SH - H, 0.97 fA per mV of sense Vds, 3.7 fA per 1 % of its current and 8.1 fA per mV of G2 - SH, so the same allocations asked 14 uV of tracking and 0.25 mV on G2.
+- A second deck, typed in tests/cases/test_cost_xcheck.py from the netlister's hold_switch and the decided sense device, reads the G2 cost at the ff zero as 0.575 fA/mV, the table's figure to 5 % and of the same sign.
+
+## Design points
+
+The runner sweeps 750 points: switch widths from 0.15 um, dn and dp from 0.15 to 0.35 V, and eleven bootstrapped sense devices at their own currents. A point passes when its zero lies inside the trim range at every corner, the 0.04 mV step keeps half a step within 2 fA, both levels stay inside the rails, the sense source sits at least 0.1 V above VSS at every locked corner at its own temperature, and the first pass settles within 4 us. Twenty-five points pass, all at 0.15 um, with the 1/0.5 um at 50 nA, 1/1 um at 50 nA or 2/0.5 um at 100 nA sense device, and one with the old 4/1 um at 0.5 uA.
+
+| switch, dn / dp | sense | worst slope fA/mV | step needed mV | tracking uV | G2 headroom at 1.2 / 1.08 V | passes |
+|---|---|---|---|---|---|---|
+| 0.15 um, 0.28 / 0.28 | 1/0.5 um, 50 nA | 47.4 | 0.084 | 63 | 0.07 / 0.00 V | yes |
+| 0.15 um, 0.25 / 0.25 (decided) | 1/0.5 um, 50 nA | 83.7 | 0.048 | 36 | 0.10 / 0.03 V | yes |
+| 0.15 um, 0.22 / 0.22 | 1/0.5 um, 50 nA | 149.5 | 0.027 | 20 | 0.13 / 0.06 V | no, step |
+| 0.15 um, 0.28 / 0.18 | 1/0.5 um, 50 nA | 206.2 | 0.019 | 15 | 0.17 / 0.10 V | no, step |
+| 0.15 um, 0.25 / 0.25 | 0.5/0.5 um, 20 nA | 83.7 | 0.048 | 36 | 0.10 / 0.03 V | no, 5.2 us to settle |
+| 0.15 um, 0.25 / 0.25 | 1/0.5 um, 100 nA | 83.6 | 0.048 | 36 | 0.10 / 0.03 V | no, 0.096 V of tail headroom at sf |
+| 0.15 um, 0.25 / 0.25 | 4/1 um, 0.5 uA | 82.9 | 0.048 | 36 | 0.10 / 0.03 V | no, zero beyond the range at one corner |
+| 1.0 um, 0.28 / 0.28 | 4/1 um, 0.5 uA | 211.2 | 0.019 | 14 | 0.07 / 0.00 V | no, step |
+
+- dp sets most of the slope at ff. A dp that leaves the generator 0.1 V at 1.08 V and VIN 0.8 V (0.18 V) triples the slope and asks a 0.019 mV step. We take dp = 0.25 V and accept that G2 has 0.03 V to VDD in the Monte Carlo row (tt, 1.08 V, VIN 0.8 V), where the G2 cost is 0.079 fA/mV. A generator that clips 70 mV short there costs about 5.5 fA by the tt slope at 1.2 V, 0.55 mV over 100 ms. The gates cell must show its own figure.
+- The sense devices' costs per mV of Vds and per 1 % of current at ff are in sense_costs.csv. The 1/0.5 um device at 50 nA costs 0.19 fA/mV and 0.24 fA/%, against 0.97 and 3.7 for the 4/1 um at 0.5 uA.
+- Settling is estimated as slewing plus one pole, t = 0.5 V x 0.2 pF / 100 nA + ln(1000) x 0.2 pF / gm, 2.1 us for the decided device. The least gm for 4 us is 0.46 uS.
+
+## Trim range from the DDA's offset
+
+Input-referred sigma by hand, from the kit's mismatch parameters with gm of each device from an op of the kit's models at tt and 85 C (main at its Vds of 0.15 V, fold and load at 0.3 V until the cascodes are sized):
+
+| device | gm uS | from Vt, mV | from beta, mV |
+|---|---|---|---|
+| main pair, 1/0.5 um nmos at 50 nA | 1.259 | 7.80 | 0.51 |
+| fold sources, 1/4 um pmos at 100 nA | 1.455 | 1.80 | 0.49 |
+| load mirror, 1/4 um nmos at 50 nA | 1.099 | 2.41 | 0.27 |
+| whole | | 8.39 | |
+
+- A fold or load device's Vt error moves its branch current by gm x dVt, which the main pair refers to its input through its own gm, so each term carries the ratio of the two gm. The beta error of a device at current I refers as I x dbeta / gm_main.
+- A 40-sample Monte Carlo of the first stage (tt, mos_tt_mismatch, 85 C, fixed seed, ideal cascodes, tail and bias) gives 8.20 mV, 0.977 of the hand figure.
+- 4 sigma is 33.57 mV, and the range is 34 mV. A test holds the range within 2 % of 4 sigma, because a wider range would let the halved-input fault pass.
+- 1701 codes take an 11-step bisection.
+
+## Halved-input fault
+
+The partner on SH at half width shifts the mean offset by -26.6 mV (Monte Carlo, same forty samples). With the tt zero point (-0.558 mV) and the 34 mV range, no whole sample saturates and 6 of 40 halved samples do, a yield of 0.85 against the row's 0.95. The fault is caught, with less margin than at the first budget's 4/1 um pair (40 of 40), because the range now covers the fold and load devices too.
+
+## Tail headroom
+
+The sense source above VSS at VIN 0.35 V at its own current, at each locked corner's own temperature and supply:
+
+| case | temperature | VDD | Vgs V | headroom V |
+|---|---|---|---|---|
+| tt | 27 C | 1.2 V | 0.203 | 0.148 |
+| ss_hot | 85 C | 1.08 V | 0.198 | 0.152 |
+| ff_cold | -40 C | 1.32 V | 0.215 | 0.135 |
+| sf | 27 C | 1.2 V | 0.231 | 0.119 |
+| fs | 27 C | 1.2 V | 0.176 | 0.174 |
+| ss, -40 C (crossing) | -40 C | 1.08 V | 0.324 | 0.026 |
+
+The least locked case is sf at 27 C. At the ss, -40 C crossing the tail has 26 mV, and a cascoded tail can't stay saturated there. That case is listed for the DDA (DR19).
 
 ## Budget per terminal at the decided design
 
-Currents into H (fA, positive raises H) at 85 C, with the code at the zero-current point found at VIN 0.6 V and held. The channel, gate and junction parts are each device's own, so one device's sum is its drain current.
+Currents into H (fA, positive raises H) at ff and 85 C, with the code at the zero-current point found at VIN 0.6 V (terminals.csv):
 
-| corner | VIN V | M1 channel | M1 gate | M1 junction | M2 channel | M2 gate | M2 junction | sense gate | total |
-|---|---|---|---|---|---|---|---|---|---|
-| ff | 0.35 | -17.25 | -98.01 | -0.07 | -79.24 | 532.62 | -4.54 | -333.37 | 0.148 |
-| ff | 0.6 | -17.25 | -98.01 | -0.07 | -79.24 | 532.62 | -4.54 | -333.56 | -0.038 |
-| ff | 0.85 | -17.25 | -98.01 | -0.07 | -79.24 | 532.62 | -4.54 | -333.74 | -0.225 |
-| tt | 0.35 to 0.85 | 3.65 | -20.84 | 0.08 | 10.29 | 134.74 | 4.82 | -132.68 to -132.81 | 0.064 to -0.067 |
-| ss | 0.35 to 0.85 | 0.84 | -4.40 | 0.30 | 2.80 | 34.18 | 17.90 | -51.60 to -51.65 | 0.024 to -0.026 |
-| sf | 0.35 to 0.85 | -3.89 | -9.90 | -0.34 | -145.84 | 265.69 | -22.80 | -82.89 to -82.97 | 0.034 to -0.047 |
-| fs | 0.35 to 0.85 | 106.21 | -42.90 | 0.97 | 29.32 | 68.99 | 51.00 | -213.49 to -213.71 | 0.109 to -0.110 |
+| VIN V | M1 channel | M1 gate | M1 junction | M2 channel | M2 gate | M2 junction | sense gate | total |
+|---|---|---|---|---|---|---|---|---|
+| 0.35 | -14.95 | -12.71 | -0.02 | -19.65 | 59.92 | -0.49 | -12.12 | -0.008 |
+| 0.6 | -14.95 | -12.71 | -0.02 | -19.65 | 59.92 | -0.49 | -12.13 | -0.020 |
+| 0.85 | -14.95 | -12.71 | -0.02 | -19.65 | 59.92 | -0.49 | -12.14 | -0.032 |
 
-GIDL of M1 and M2 is below 1e-19 A everywhere. The table is doc/studies/leakage_budget/terminals.csv.
+- Gate tunnelling is still the largest term. M2's gate drives current into H, and M1's and the sense device's draw it out.
+- With ideal bias the sense gate current moves by 0.024 fA over VIN at ff. The real DDA's tail and cascode must keep it within the 1 fA allocation.
 
-- Gate tunnelling is the largest term at every corner, as the plan expected. M2's gate drives current into H and M1's and the sense device's draw it out.
-- The switch currents do not depend on VIN, because every switch terminal sits at a fixed offset from SH. Only the sense device's gate current moves, by at most 0.37 fA over the VIN range (ff), and that is the whole VIN dependence of the budget.
-- The zero-current codes are -0.49 (ff), +0.56 (tt), +2.28 (ss), -2.52 (sf) and +6.39 mV (fs). The largest, at fs, is 2.3 sigma of the pair's offset and inside the range.
+## The hold core on the benches
 
-## Droop per corner
+The droop bench drives the extracted hold core with stand-ins (an ideal follower, one driver for S1 and S2, ideal clocks and levels) and holds the code found at VIN 0.6 V. The sense device is not on H there. `signoff run` on the decided cells gives:
 
-With a real 0.04 mV DAC the code lands up to half a step from the zero, and the residual is the slope times 0.02 mV. The table holds the worse side of the two.
-
-| corner | C_H fF | slope fA/mV | residual fA | droop over 100 ms, mV | limit mV |
-|---|---|---|---|---|---|
-| ff | 901 | 211.2 | 4.41 | 0.489 | 2 |
-| tt | 1000 | 33.9 | 0.74 | 0.074 | 2 |
-| ss | 1098 | 9.6 | 0.22 | 0.020 | 2 |
-| sf | 1000 | 71.5 | 1.47 | 0.147 | 2 |
-| fs | 1000 | 30.8 | 0.73 | 0.073 | 2 |
-
-The worst corner is ff at every VIN, and at 0.489 mV it also meets the 5 fA design target. At ff, with the code found at VIN 0.6 V held and set half a step to either side:
-
-| VIN V | current at the zero code, fA | worse half-step residual, fA | droop over 100 ms on 901 fF, mV |
-|---|---|---|---|
-| 0.35 | +0.187 | +4.407 | 0.489 |
-| 0.6 | 0.000 | -4.222 | 0.468 |
-| 0.85 | -0.187 | -4.409 | 0.489 | Candidates and corners are in doc/studies/leakage_budget/candidates.csv.
-
-The extracted hold core gives the same residual. `signoff sim` of the droop bench (files of commit 66c7265) at ff_cold and VIN 0.6 V prints 4.27 fA and 0.450 mV on the extracted netlist, and on the schematic its zero point is -2.0446 mV, the study's switch-alone figure to five digits. The extracted zero point is -1.32 mV. The extracted netlist gives the devices their drawn diffusion areas (0.34 um^2 and 2.68 um each side) in place of the model's pre-layout values, and we have not traced which term moves the zero. The trim absorbs it.
-
-## Sense-device candidates
-
-Worst droop over the five corners at 85 C with the decided switch, dn, dp and trim, and the tail headroom at VIN 0.35 V (source above VSS at ss, 85 C).
-
-| candidate | form | worst droop mV | codes saturated | headroom V | verdict |
-|---|---|---|---|---|---|
-| plain nmos 4/1 um, drain on the fold node | gate current moves with Vgd and Vgb | 328.6 (ff) | 1 of 5 | 0.15 | fails droop, moves by 4.1 pA over VIN at ff |
-| plain nmos 0.15/0.13 um | as above | 14.1 (ff) | 0 | -0.11 | fails droop and range |
-| bootstrapped nmos 4/1 um | decided | 0.489 (ff) | 0 | 0.145 | meets |
-| bootstrapped nmos 2/1 um | | 0.488 (ff) | 0 | 0.103 | meets, no headroom margin |
-| bootstrapped nmos 1/1 um | | 0.488 (ff) | 0 | 0.06 | fails the common-mode floor |
-| bootstrapped nmos 0.15/0.13 um | | 0.481 (ff) | 0 | -0.17 | fails the common-mode floor |
-| complementary pair, n and p 4/1 um | gate currents in opposite senses | 315.2 (ff) | 5 of 5 | n 0.145, p -0.03 | the pmos draws 5.3 pA at ff, 16 times the nmos, so the sum never cancels and saturates the trim; the pmos source leaves the rail at VIN 0.85 V |
-| thick-oxide nmos 1/1 um (comparison only) | no tunnelling | 0.482 (ff) | 0 | -0.33 | gate current below 1e-18 A, but Vgs of 0.58 to 0.68 V at 85 C misses the 0.35 V end of the input range |
-
-The complementary pair's pmos headroom is VDD - source at VIN 0.85 V, ss, 1.2 V. The 4/1 um device's Vgs at tt and 27 C is 0.210 V, near the plan's 0.2 V for 0.5 uA. The bootstrapped sizes' gate currents at ff and 85 C are -15, -171, -439, -394 and -334 fA for 0.15/0.13, 0.5/0.5, 1/1, 2/1 and 4/1 um (sense.csv). A constant current of that size is trimmed out, while the plain device's current moves with VIN and can't be.
-
-## Switch size and shield levels
-
-Switch alone, dn = dp = 0.28 V, 85 C (switch.csv):
-
-| W/L um | ff zero mV | ff slope fA/mV | tt zero mV | tt slope fA/mV | ss slope fA/mV |
-|---|---|---|---|---|---|
-| 0.15/0.13 | -1.05 | 47.4 | -2.78 | 4.72 | 1.22 |
-| 0.15/0.26 | -0.75 | 65.5 | -1.83 | 7.15 | 1.53 |
-| 0.15/1.0 | -0.39 | 82.7 | -1.22 | 9.67 | 1.87 |
-| 0.5/0.13 | -1.41 | 149.5 | -2.68 | 20.7 | 5.06 |
-| 1.0/0.13 | -2.04 | 217.0 | -3.26 | 35.6 | 10.15 |
-| 2.0/0.13 | -2.54 | 357.5 | -3.64 | 64.9 | 20.3 |
-
-- A longer channel raises the slope, so L stays at the minimum.
-- The sense device shifts the zero by its gate current over the slope. At 0.15/0.13 um that is 28 mV at tt and 42 mV at ss, far outside +/-11 mV. At 1.0/0.13 um it is 3.7 and 5.1 mV, which keeps the tt code at 0.2 sigma, the Monte Carlo row's corner.
-- The price is quantisation at ff: 217 fA/mV needs the 0.04 mV step for 5 fA.
-
-Levels at W = 1.0 um, ff slope in fA/mV: dp = 0.20, 0.23 and 0.28 V give 809, 477 and 217 (dn = 0.28 V). dn = 0.35 V gives 192 but puts G1 on VSS at VIN 0.35 V. We keep dn = dp = 0.28 V. The sizing code refuses dp above VDD - VIN at 1.08 V and 0.8 V (0.28 V) and dn above 0.35 V.
-
-Note that dp = 0.28 V leaves G2 exactly at VDD at 1.08 V and VIN 0.8 V, so the gate-level generator must reach the rail there.
-
-What a level that moves costs is read at each corner's zero-current point of the 1.0/0.13 um switch, with dp and dn each moved 5 mV to either side. The run is doc/studies/level_cost.py at commit b4fb67a on 2026-12-24, at 85 C and VIN 0.6 V, with the tight options and ngspice's defaults agreeing on every current within 1 % + 0.2 fA. Its table is leakage_budget/level_cost.csv.
-
-| corner | zero, SH - H mV | SH - H, fA/mV | G2 - SH, fA/mV | G1 - SH, fA/mV |
+| corner | zero mV | current at the code, fA | core droop over 100 ms, mV | pedestal mV |
 |---|---|---|---|---|
-| ff | -2.045 | 217.0 | 8.10 | -0.63 |
-| tt | -3.264 | 35.6 | 1.68 | -0.23 |
-| ss | -2.945 | 10.2 | 0.20 | 0.02 |
-| sf | -3.669 | 73.4 | 5.03 | -0.04 |
-| fs | -0.766 | 29.1 | 0.30 | 0.14 |
+| ff_cold | -0.362 | 1.67 | 0.177 | -0.08 to -0.19 |
+| tt | -1.040 | 0.15 | 0.014 | -0.12 to -0.34 |
+| ss_hot | -1.544 | 0.03 | 0.003 | -0.07 to -0.29 |
+| sf | -1.404 | 0.27 | 0.025 | -0.16 to -0.36 |
+| fs | -0.062 | 0.27 | 0.026 | -0.07 to +0.02 |
 
-- A G2 that falls 10 mV short therefore costs about 81 fA at ff, 9 mV over 100 ms on 901 fF. The figure of about 8 fA per 10 mV that stood here came from the one-trim-code study, which was run on the 0.15/0.13 um switch.
-- At ff, dp of 0.275 and 0.285 V give -42.0 and +39.0 fA. The third review round read -31.6 and +47.9 fA (7.95 fA per mV) at SH - H = -2.0 mV. Moving our point by the 0.045 mV between the two zeros at 217 fA/mV shifts both by 9.8 fA, to -32.2 and +48.8 fA, within 2 % of the review's deck.
-- The zero and the SH - H slope at ff agree with the budget's switch table (switch.csv, -2.04 mV and 217.0 fA/mV).
-- These are costs of the switch alone. The joint rerun of the budget with the DDA reads them again with the sense device on H.
+The droop cross-check reads 0 at every corner and VIN, and the floor bench at most 0.0002 mV. The figures come from `signoff run --only spec,faults` on a clone of commit c684b8e, whose cells, benches and trim.inc are those of the decided point.
 
 ## TG reference and the ratio row (DR3)
 
-The TG reference uses the same switch size and the same DDA, so the sense device sits on its hold node too. TG currents into H at 85 C, W/L = 1.0/0.13 um, VIN 0.35, 0.6 and 0.85 V (tg.csv):
+The TG reference keeps the project's unit device. Its width follows a rule set before its droop was read: the width that gives the TG S/H the acquisition time of the shielded S/H at tt (27 C, 1.2 V, a 0.5 V step to within 0.5 mV, the worse edge). doc/studies/tg_width.py finds no such width. Every TG from 0.15 to 0.30 um acquires faster than the shielded path, whose S1 is the same device as the 0.15 um TG with M1 and M2 in series. At 0.15 um the TG takes 0.208 us against 0.299 us (0.70). The time is not monotonic in width, because the lv devices carry less current per um near 0.18 um, and the slowest TG (0.18 um) still reaches only 0.76 of the shielded time. The TG therefore keeps the kit's 0.15 um minimum, the width that leaks least and so makes the ratio row hardest. A hand RC estimate from the op on-resistances agrees with each simulated time within 0.93 to 1.18.
 
-| corner | TG alone, fA | TG and sense device, fA |
+TG currents into H at 85 C, 0.15/0.13 um, VIN 0.35, 0.6 and 0.85 V (tg.csv):
+
+| corner | TG alone, fA | TG with the sense device on its node, fA |
 |---|---|---|
-| ff | 7025 / 4119 / 791 | 6692 / 3786 / 457 |
-| tt | 5083 / 3383 / 1584 | 4950 / 3250 / 1451 |
-| ss | 4320 / 3010 / 1675 | 4268 / 2959 / 1624 |
-| sf | 5867 / 3919 / 2070 | 5784 / 3836 / 1987 |
-| fs | 4567 / 2931 / 944 | 4353 / 2717 / 730 |
+| ff | 858.6 / 476.8 / 8.6 | 846.5 / 464.6 / -3.5 |
 
-- At the minimum size the TG alone cancels itself at ff and VIN 0.85 V (8.6 fA), as the plan found.
-- At 1.0/0.13 um the same case is 791 fA, because the nmos and pmos terms grow differently with width. With the sense device it is 457 fA.
-- These are op currents with the TG's two sides equal. Over a hold, H moves away from VIN, and the droop comes out smaller than I x t / C. We read this as the TG's channel opposing the drift, which we have not separated further. The ratio bench of `signoff run` on the cores (files of commit 66c7265, TG alone, no sense device) gives 45.8 mV at ff and VIN 0.85 V where 791 fA would give 88 mV.
-- The least ratio of the cores is at ff and VIN 0.85 V: 101.9 on the extracted cells and 65.6 on the schematic (`signoff sim ... ratio`, stand-in follower, code held). Both sit well above 10.
-- The widening was chosen for the trim, not for this row. At 0.15 um the TG alone gives about 2 there, while with the sense device in the reference it would still leak 325 fA.
-- Widening costs pedestal. The droop bench now prints -0.06 to -1.27 mV (sf, VIN 0.35 V), against -0.57 to +0.03 mV at 0.15 um. No row gates it.
-
-## Trim range, step and calibration (DR7, DR13)
-
-- Sigma of the main pair's offset: 2.77 mV by hand from the kit's mismatch parameters (delvto 3.9 mV um, factuo 0.5 % um, dw 4 nm, dl 2 nm, gm/ID 20 /V). The 40-sample Monte Carlo gives 2.34 mV. The hand figure is the larger, so we size the range on it.
-- Range +/-11.07 mV (4 sigma) and step 0.04 mV give 555 codes. The step is set by ff, where 0.02 mV times 217 fA/mV is 4.4 fA.
-- The budget holds one code found at VIN 0.6 V at every VIN. Nothing but the sense device's 0.37 fA moves with VIN, so the held code leaves at most 0.23 fA at the zero (ff, VIN 0.85 V). A per-VIN search would hide no more than that.
-- The DDA's finite gain is not in these figures (DR7), and it matters. A follower of loop gain A moves SH - H by 0.25 V / A between VIN 0.6 V and either end. At the 66 dB design target that is 0.125 mV, or 26 fA at ff (2.9 mV over 100 ms, over the limit). For 5 fA the loop gain must reach about 81 dB at ff and 85 C. The DDA issue must meet that or cancel the gain error some other way.
-
-## Halved-input fault (DR6)
-
-- The fault halves the width of the main-pair device on SH. The device on H is not halved, because that would change the gate current the budget trims.
-- Catch condition: the fault fails the yield row (at least 0.95) when more than 5 % of samples saturate the code. With the range at 4 sigma that needs a shift above 4 - 1.645 = 2.36 sigma, 6.5 mV.
-- The Monte Carlo run fires it. The halved partner shifts the offset by 41.3 mV. No whole pair of the forty needs a code outside +/-11.07 mV (yield 1.0), and every halved pair does (yield 0.0). mismatch.csv holds the samples.
-- By hand, weak inversion gives the least shift for a halved width, n Ut ln 2 = 1.3 x 30.9 mV x 0.69 = 28 mV at 85 C. The simulated 41.3 mV lies above it, as it must in moderate inversion.
-- This is a run of the pair alone with stand-in bias. The fault entry itself waits for the DDA and the yield bench.
+- At ff and VIN 0.85 V the TG cancels itself, as DR3 found, and with the sense device on its node it leaks -3.5 fA, 0.39 mV over 100 ms. For a ratio of 10 the shielded side would have to droop under 0.039 mV, below the 0.05 mV floor of the ratio's denominator. By op currents the row can reach at most 7.8 there.
+- The ratio bench on the cores (TG alone, no sense device) reads 39.6 at ff and VIN 0.85 V on the extracted cells, because over the hold H moves away from VIN and the TG's current grows. That bench does not yet put the sense device on the TG's node, so it is not the row's answer.
+- The ratio row stays open. Its risk is the ff, VIN 0.85 V case above.
 
 ## Rows out of reach
 
-The 10 s stretch row at 27 C (DR9) is out of reach for every candidate. At 27 C the switch's off conductance falls to 1.0 to 9.7 fA/mV, and the zero-current point lies beyond the trim range at four of five corners for the decided design. Best figures over 10 s with the code at the range end:
+The 10 s stretch row at 27 C (DR9), second recorded attempt. At 27 C the switch's off conductance falls, and at ss the decided point's zero lies beyond the +/-40 mV sweep, so its code sits at the +34 mV end of the range:
 
 | candidate | worst corner | droop over 10 s, mV |
 |---|---|---|
-| bootstrapped nmos 4/1 um (decided) | fs | 1826 |
-| bootstrapped nmos 0.5/0.5 um (least worst) | fs | 845 |
-| switch alone, no sense device | ff | 1887 |
+| decided point (0.15 um, 0.25 / 0.25 V, 1/0.5 um at 50 nA) | ss | 13.7 |
+| best design point that passes | the decided point | 13.7 |
+| best of all points (0.15/0.13 um sense at 0.5 uA, whose source sits below VSS) | ff | 0.59 |
 
-The limit is 1 mV, which needs 0.1 fA. This is the first of three recorded attempts on that row.
+The limit is 1 mV. These figures hold only the half-step residual and the sense drift over VIN, so a real block does worse. The first attempt's best was 845 mV, and the decided design then gave 1826 mV.
 
-Every 85 C row that this study touches is reachable. The droop and ratio rows stay open until the whole block exists.
+## What was run
+
+- doc/studies/leakage_budget.py at commit 060610e on 2026-12-24: all five corners at 85 C and 27 C with two option sets, 71 ngspice runs in 46 s on 6 processes. It types op-sweep decks (ground at H, SH - H swept from -40 to +40 mV in 0.1 mV steps at each VIN), then op decks at each corner's zero for the cost table and terminals, and headroom decks at each locked corner's own temperature and supply. Its tables are in doc/studies/leakage_budget/.
+- Options: gmin = abstol = 1e-15 for the figures, checked against ngspice's defaults on every current. The worst difference is 0.84 of a band of 1 % + 0.2 fA (ff, 85 C, 0.15/1.0 um switch at dn = dp = 0.15 V). The benches' pair (1e-18, 1e-20) fails stepping on these decks.
+- The terminal split comes from the PSP model's own operating-point values, which must add up to the ammeter on H.
+- doc/studies/dda_offset.py at commit 060610e: the hand sigma and 40 plus 40 Monte Carlo stages (seed fixed), with the tt zero of costs.csv.
+- doc/studies/tg_width.py at commit 060610e: transients of the sample paths at tt, ff and ss with the netlister's hold_cap (C_H 999.4 fF at typ), tmax 1 ns, and a rerun of tt at half the step.
+- The hold capacitance per corner is an ac of the netlister's hold_cap view (901, 1000 and 1098 fF at bcs, typ and wcs). Extraction adds 4 to 5 %, so the droop figures here are slightly pessimistic.
 
 ## What this does not cover
 
-- Stand-ins carry the sense device's bias and cascode, so the sense device's drain follows its source exactly. A real cascode from SH moves Vgd a little with VIN.
-- The DDA's gain error, noise and its own leakage into SH are not in the budget. Leakage into SH does not reach H directly.
+- The sense device's bias and cascode are ideal, so its drain follows its source exactly, and its current does not move with VIN. A real cascode from SH and a real tail move both, within the targets above.
+- The DDA's own gain error, noise and its leakage into SH are not in the budget. Leakage into SH does not reach H directly.
 - The MIM plate's leakage is not in the kit's model, so the budget has no term for it.
-- Only the schematic devices were swept. The droop bench shows the extracted zero point 0.7 mV away at ff.
-- The crossings of corner and temperature (ss cold, ff hot at 1.08 V) are not run.
+- Only schematic devices were swept. The extracted hold core's zero points differ from the schematic's by up to 1 mV, which the trim absorbs.
+- The crossings of corner and temperature (ss cold, ff hot at 1.08 V) were run only for the tail headroom.
+- The fold and load devices' gm were taken at 0.3 V across them, until the DDA's cascodes are sized.
