@@ -149,7 +149,7 @@ open until its bench exists.
      - switches alone at the ff zero: dp 0.275 and 0.285 V give -31.6 and +47.9 fA, 7.95 fA per mV, where the leakage budget note said about 8 fA per 10 mV
      - high
      - part: the note was corrected first from a run of the 1.0/0.13 um switch (8.10 fA per mV, commit b4fb67a). At the new point the cost table gives 0.575 fA per mV of G2 - SH at ff and 0.219 fA per mV of G1 - SH at fs, read at the zero with the sense device, so G2 and G1 take separate allocations (2 and 1 fA) and targets (3.48 and 4.57 mV over VIN). A second deck reads the G2 cost to 5 %. dp = 0.25 V leaves G2 0.10 V below VDD at 1.2 V and VIN 0.85 V and 0.03 V at 1.08 V and VIN 0.8 V. Open until the gates cell meets the targets.
-     - doc/studies/leakage_budget.py at commit 060610e; test_cost_xcheck.py::test_g2_cost_at_ff_against_a_second_deck; pending row cell:gates
+     - doc/studies/leakage_budget.py at commit 060610e; test_budget_xcheck.py::test_g2_cost_at_ff_against_a_second_deck; pending row cell:gates
    * - DR19 tail headroom is smallest cold
      - the sense source at VIN 0.35 V sits 0.145 V above VSS at ss, 85 C but 0.041 V at ss, -40 C, where the tail sink leaves saturation
      - high

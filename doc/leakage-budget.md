@@ -45,7 +45,7 @@ ff is the worst corner for every cost but G1, where fs is. Each allocation over 
 - With every cause at its target the worst corner spends 8.84 fA (ff), 0.98 mV over 100 ms on 901 fF. The allocations add to 9.0 fA.
 - The tracking target asks 77 dB where the plan asked 80 dB of loop gain. The DDA keeps its 80 dB design target, which leaves margin for common-mode error.
 - At the first budget's design (4/1 um sense at 0.5 uA, 1.0/0.13 um switch, dn = dp = 0.28 V) the same costs at ff were 211 fA per mV of SH - H, 0.97 fA per mV of sense Vds, 3.7 fA per 1 % of its current and 8.1 fA per mV of G2 - SH, so the same allocations asked 14 uV of tracking and 0.25 mV on G2.
-- A second deck, typed in tests/cases/test_cost_xcheck.py from the netlister's hold_switch and the decided sense device, reads the G2 cost at the ff zero as 0.575 fA/mV, the table's figure to 5 % and of the same sign.
+- A second deck, typed in tests/cases/test_budget_xcheck.py from the netlister's hold_switch and the decided sense device, reads the G2 cost at the ff zero as 0.575 fA/mV, the table's figure to 5 % and of the same sign.
 
 ## Design points
 
