@@ -135,8 +135,8 @@ def run(root, text):
     try:
         with open(log_path, "w") as log:
             rc = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=root, stdout=log, stderr=subprocess.STDOUT,
-                                env=env, timeout=1200).returncode
-    except (OSError, subprocess.TimeoutExpired) as e:
+                                env=env).returncode
+    except OSError as e:
         raise StudyError(f"ngspice did not run {root / 'offset.sp'}: {e}") from None
     log_text = log_path.read_text(errors="replace")
     names = figure_names()

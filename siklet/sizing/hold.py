@@ -298,9 +298,8 @@ def operating_point(decisions, pdk_root=None):
         (run / "op.sp").write_text(deck)
         env = dict(os.environ, PDK_ROOT=str(root), PDK=kit.KIT, OMP_NUM_THREADS="1")
         try:
-            p = subprocess.run(["ngspice", "-b", "op.sp"], cwd=run, capture_output=True, text=True, env=env,
-                               timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as e:
+            p = subprocess.run(["ngspice", "-b", "op.sp"], cwd=run, capture_output=True, text=True, env=env)
+        except OSError as e:
             raise RuntimeError(f"ngspice did not run the offset op: {e}") from None
     finally:
         shutil.rmtree(run, ignore_errors=True)
