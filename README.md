@@ -114,22 +114,24 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 
 | run | time | conditions |
 |---|---|---|
-| .ci/run | 351 s on 8 cores | commit c7793bb, a fresh clone with an empty HOME and an empty build/: 915 tests (and 23 listed misses) in 320 s, then signoff run (lock, drc, lvs, pex of nine cells, the spec rows, four faults); other simulations shared the cores during the run |
+| .ci/run | 299 s on 8 cores | commit 4572f97, a fresh clone with an empty HOME and an empty build/: 1075 tests (and 23 listed misses) in 276 s, then signoff run (lock, drc, lvs, pex of nine cells, the spec rows, four faults); study runs shared the cores |
+| .ci/run on 2 cores | 388 s | commit 813059d, the same, under `taskset -c 0,1`: 1075 tests in 342 s; study runs shared the two cores |
 | leakage-budget study | 46 s on 6 processes | `python3 doc/studies/leakage_budget.py --jobs 6`, commit 060610e: 71 ngspice runs (sweeps, cost and terminal ops, headroom), not part of CI |
 | one droop run, extracted hold core | 1.6 to 1.8 s | `signoff sim signoff/shielded_sh.toml droop --corner tt --at vin=0.6`, 1e4 steps in the hold, commit 8faca1d, three runs; ngspice itself takes about 0.5 s of it, signoff's extraction the most of the rest |
 | one droop run, hold core schematic | 1.3 to 1.4 s | the same with --schematic |
 
 - The budget is 60 minutes on 8 cores and 120 on 2. The three benches run at five corners and three
   VIN each. No Monte Carlo run is in CI yet. CI will run 40 samples, and the 500-sample run stays out of it.
-- Not measured: a machine with 2 cores.
+- Not measured: a machine that has only 2 cores; the 2-core row pins the run to two cores of an 8-core machine.
 
 ## Layout of the repository
 
     siklet/           spec, kit, units, route, rings, netlist, blocks, cli
       arrays/         cap_cmim, single MOS, pair, mirror and rppd string compilers
       checks/         own layout checks: dummies, rings, wells, vias, group centroids, C_H by hand, the kit's LVS deck
-      sizing/         cap_cmim unit, rppd length, the beta multiplier's resistor, the hold decisions and trim range, the leakage-budget arithmetic
-    cells/            array descriptions and block recipes; decisions/hold.yaml holds the leakage budget's choices
+      sizing/         cap_cmim unit, rppd length, the beta multiplier's resistor, the hold decisions and the trim range
+                      from the DDA's offset, the leakage-budget arithmetic, gm/ID tables, the DDA's sizing
+    cells/            array descriptions and block recipes; decisions/ holds the leakage budget's and the DDA's choices
     benches/          ngspice decks, their shared stimulus and calibration, the post script, settings/
     signoff/          shielded_sh.toml; shielded_sh.limits.toml and pending come from the lock
     tests/cases/      pytest cases and the inputs we write for them
