@@ -1,0 +1,94 @@
+# DDA
+
+The DDA drives the shield net SH from the hold node H in unity feedback. It is the thesis' folded-cascode DDA (Section 3.2, Figure 3.9) with an nmos main pair, redrawn for lv devices at 1.2 V. The sense device on H is the budget's 1/0.5 um lv nmos at 50 nA, and its partner has its gate on SH. Both sit in one isolated p-well on their common source, and the auxiliary pair takes the trim between VB and VN.
+
+## Topology
+
+We use two stages. The first stage is the folded cascode: the main pair, pmos fold sources, pmos cascodes and a stacked cascode nmos load mirror, with a cascoded tail. Each main device's drain is held by an nmos cascode whose gate is servoed so that the main device keeps 0.15 V across it at every VIN. The cascodes share the main pair's isolated p-well, so their bodies are on the common source too. The second stage is a pmos common-source stage, Miller-compensated through an rppd nulling resistor and a cap_cmim.
+
+### Intrinsic gain
+
+The lv nmos has little intrinsic gain at the DDA's currents. gm/gds and gm/ID below are the model's op values over L from 0.13 to 8 um and |Vds| from 0.15 to 0.6 V, with bodies on the sources. Points below the model's saturation voltage are left out (up to 7 of the 28 points of a row).
+
+| device | gm/gds, ff 85 C | tt 85 C | ss 85 C | tt 27 C | gm/ID, 1/V |
+|---|---|---|---|---|---|
+| lv nmos, W 1 um, 50 nA | 8.7 to 64 | 8.6 to 61 | 9.3 to 59 | 9.9 to 68 | 19 to 30 |
+| lv nmos, W 1 um, 100 nA | 8.5 to 62 | 8.5 to 60 | 9.2 to 58 | 9.7 to 66 | 16 to 30 |
+| lv pmos, W 1 um, 100 nA | 24 to 736 | 15 to 728 | 16 to 720 | 18 to 719 | 11 to 27 |
+| lv pmos, W 4 um, 2 uA | 14 to 341 | 19 to 337 | 13 to 334 | 14 to 365 | 5.3 to 24 |
+
+- The sense device itself gives 15 (1/0.5 um, 50 nA, Vds 0.15 V, tt 85 C), and the 1/4 um load device 28 at the same Vds.
+- A single folded cascode's gain is about the product of its nmos mirror's two factors, because the pmos side is far higher. One stage therefore ends near 60 dB, while the tracking target asks 77 dB and the design target is 80 dB.
+- The fold sources (1/4 um pmos at 100 nA) have a saturation voltage of 0.153 to 0.156 V at 85 C. At 0.15 V across them they give 23 to 25, against 259 to 270 at 0.3 V.
+
+### Three first passes
+
+Each pass is the S/H's follower at 85 C and 1.2 V. H is a voltage source at VIN, the partner's gate and the output are SH, and SH carries 1 pF. Bias voltages and currents come from ideal stand-ins and replica devices. The passes share these parts:
+- the main pair with bodies on the common source, and 1/4 um nmos cascodes whose gates sit at the common source plus 0.15 V plus a replica's Vgs at 50 nA;
+- a cascoded tail of 4/4 um over 1/4 um at 100 nA, its bottom device held at 0.12 V;
+- pmos fold sources of 1/4 um at 100 nA with 0.15 V across them, 1/1 um pmos cascodes, and a stacked mirror of 1/1 um over 1/4 um at 50 nA.
+
+They differ as follows:
+- single stage: SH is the folded node;
+- two stages: a 4/1 um pmos common-source stage at 2.5 uA into a 4/2 um nmos sink, with 0.2 pF in series with 300 kohm from the first stage's output to SH;
+- boosted cascodes: the single stage with both pmos cascodes and the mirror's output cascode each boosted by an ideal amplifier of 40 dB;
+- two stages with servoed cascodes: the two-stage pass, with each input cascode's gate driven by an ideal amplifier of 40 dB that holds its main device's Vds at 0.15 V.
+
+The ideal amplifiers have one pole, unity gain at 10 MHz and a swing of 0.3 V either side of their bias. At 2 MHz the servo recovered so slowly from its limit after a step that the two-stage pass took 6 us to settle.
+
+Tracking is SH - H at VIN 0.35 and 0.85 V less that at 0.6 V, and the worse end is given. Loop gain and phase margin are the least over the three VIN. The sense device's Vds, current and gate current are given as their spread over VIN, the current relative to its value at VIN 0.6 V. Settling is the worse edge of a 0.5 V step of VIN to within 0.5 mV of SH's settled value.
+
+| pass | corner | tracking uV | loop gain dB | margin deg | sense Vds mV | sense current % | sense gate fA | settling us | supply uA |
+|---|---|---|---|---|---|---|---|---|---|
+| target | | 35.9 | 80 | 60 | 2.65 | 2.0 | 1 | 4 | 6 |
+| single stage | ff | 429.0 | 53.3 | 88.1 | 12.20 | 2.15 | 2.92 | 9.0 | 0.20 |
+| single stage | tt | 288.6 | 57.3 | 88.1 | 12.00 | 2.34 | 0.54 | 8.9 | 0.20 |
+| single stage | ss | 304.6 | 56.8 | 88.1 | 12.46 | 4.11 | 0.24 | 9.0 | 0.19 |
+| two stages | ff | 18.9 | 84.7 | 86.3 | 11.89 | 1.36 | 2.69 | 1.9 | 3.41 |
+| two stages | tt | 17.6 | 87.5 | 86.0 | 11.78 | 1.79 | 0.49 | 1.9 | 3.36 |
+| two stages | ss | 25.6 | 86.8 | 85.8 | 12.22 | 3.52 | 0.22 | 1.9 | 3.30 |
+| boosted cascodes | ff | 7.9 | 88.9 | 88.0 | 11.81 | 1.34 | 2.65 | 8.5 | 0.20 |
+| boosted cascodes | tt | 4.6 | 93.6 | 88.1 | 11.72 | 1.76 | 0.49 | 8.7 | 0.19 |
+| boosted cascodes | ss | 4.5 | 93.6 | 88.1 | 12.16 | 3.49 | 0.22 | 8.7 | 0.19 |
+| two stages, servoed cascodes | ff | 19.6 | 85.2 | 85.6 | 0.14 | 1.37 | 0.36 | 2.1 | 3.41 |
+| two stages, servoed cascodes | tt | 17.5 | 88.1 | 85.3 | 0.14 | 1.80 | 0.14 | 2.1 | 3.36 |
+| two stages, servoed cascodes | ss | 25.0 | 87.4 | 85.2 | 0.14 | 3.57 | 0.11 | 2.1 | 3.30 |
+
+The tracking, sense Vds and sense current targets are the leakage budget's, and the sense gate target is its 1 fA allocation. The supply counts the DDA's branches, not the stand-in bias branches.
+
+### Choice
+
+We take two stages with servoed input cascodes, for these reasons:
+- The single stage reaches 53 to 61 dB and misses the tracking target eight to twelve times. It also slews the 1 pF on the tail's 100 nA, so a 0.5 V step takes 9 us.
+- Boosting gives the best tracking (4.5 to 7.9 uV) but keeps the single stage's slew limit (8.5 to 8.7 us). A faster single stage needs a larger tail, and so a larger sense current than the budget's 50 nA. It also needs three boosting amplifiers with their bias, and their inputs sit within 0.2 V of a rail.
+- Two stages meet tracking (17.5 to 25.6 uV), gain (84.7 dB least), margin (85 deg least), settling (2.1 us at most) and supply (3.4 uA at most) at ff, tt and ss. The figures are close to the plan's feasibility probe.
+- With a fixed level shift on the input cascodes, the sense device's Vds moves 12 mV over VIN, because the cascode's Vds swings about 0.5 V and its gm/gds is below 60. Its gate current then moves 2.7 fA at ff, where the allocation is 1 fA. The servo holds the Vds within 0.14 mV, and the gate current moves 0.36 fA at ff and at most 0.14 fA elsewhere.
+- By hand, the budget's costs at ff (0.189 fA per mV of Vds, 0.249 fA per 1 % of current) predict both gate current spreads at ff within 4 %.
+
+### What the sizing code has to settle
+
+- The servo amplifier. The stand-in had 40 dB of gain and a unity gain of 10 MHz, and its output reached 1.05 V (0.15 V under VDD) at ff and VIN 0.85 V (follower.csv).
+- The tail. The sense current moves 3.6 % over VIN at ss, against the 2.0 % target, because at VIN 0.35 V the tail's cascode has only 46 mV. The 2.0 % is derived from the ff cost, and at ss the same spread moves the gate current by 0.11 fA. Either the target is read per corner through that corner's cost, or the tail is regulated. Rerunning the chosen pass with other tails gives at best 2.8 % at ss (tail.csv):
+
+| tail, cascode over bottom | bottom Vds V | sense current %, ff / tt / ss | tail cascode at ss, VIN 0.35 V, mV |
+|---|---|---|---|
+| 4/4 over 1/4 um (first pass) | 0.12 | 1.37 / 1.80 / 3.57 | 46 |
+| 4/4 over 1/4 um | 0.10 | 2.15 / 2.65 / 4.37 | 61 |
+| 4/4 over 1/4 um | 0.14 | 0.97 / 1.38 / 3.22 | 33 |
+| 8/4 over 2/8 um | 0.14 | 0.78 / 1.15 / 2.79 | 31 |
+| 8/4 over 2/8 um | 0.16 | 0.71 / 1.10 / 2.82 | 21 |
+
+- The top of the range. With 0.15 V across the fold sources they sit at their saturation voltage, and the input cascode has 0.136 V at ff and VIN 0.85 V. A larger fold voltage takes room from that cascode.
+- The auxiliary pair, which is in none of these passes. Its drain currents and conductance load the fold nodes.
+- The compensation and second stage with the real SH load of sh_shielded. The margin of 85 deg with 1 pF leaves room to reduce the 0.2 pF.
+- The locked corners at their own temperature and supply, sf and fs, and the tail at sf, 27 C, which is the tightest locked case. This study runs ff, tt and ss at 85 C and 1.2 V only.
+
+### Run
+
+The figures come from `python3 doc/studies/dda_topology.py` on commit ca81192, with the script not yet committed, so its tables are stamped ca81192+uncommitted. It made 76 ngspice runs in 26 s on 2 processes and wrote intrinsic_gain.csv, intrinsic_ranges.csv, follower.csv, summary.csv and tail.csv in doc/studies/dda_topology/.
+
+- The intrinsic gain is a dc sweep of a shared gate voltage with each drain held by a source, read where each device's current crosses the wanted one. Its options are `abstol=1e-12 reltol=1e-5`, because its first op fails stepping at abstol 1e-15 on the 1/8 um pmos at ff.
+- The DDA decks use `gminsteps=0 gmin=1e-15 abstol=1e-15 reltol=1e-6 vntol=1e-10` (reltol 1e-5 and vntol 1e-8 in the transients). Gmin stepping fails on the servoed cascodes, and going straight to source stepping gave the same op to a few nV on the other passes at tt.
+- The loop is broken at SH by a 1e21 H inductor to the partner's gate and a 1e21 F capacitor to an ac source. The DC loop gain is read at 1e-5 Hz and must agree within 0.05 dB a decade above. The phase margin is 180 deg plus the phase of -v(SH)/v(partner gate) at unity gain.
+- The sense gate current is the model's value (ige), because the ammeter on H converges only to abstol. Both must agree within 2 fA, or the run fails.
+- Every log passes benches/post.py's problem(), and a failed run fails the study.
