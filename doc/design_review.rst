@@ -428,6 +428,36 @@ What the joint rerun of the hold budget with the DDA's first sizing pass showed 
      - open: the catch holds, with less margin than the pair alone gave. 40 samples put the true fraction between about 7 % and 29 % (95 %, Wilson), so the 500-sample run decides it.
      - doc/studies/dda_offset.py at commit 060610e; pending rows fault:dda_input_halved and run:mc500
 
+DDA, first steps
+----------------
+
+What the DDA's topology study and first sizing showed. The cell is not on main yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 a fixed cascode gate lets the sense Vds follow VIN
+     - two stages with the input cascodes' gates a fixed shift above the common source: the sense device's Vds moves 12 mV over VIN and its gate current 2.7 fA at ff, 85 C, against the 1 fA allocation
+     - high
+     - the input cascodes' gates are servoed, which holds the Vds within 0.14 mV and the gate current within 0.36 fA at ff (ideal servo). The cell's own servo is not on main.
+     - doc/studies/dda_topology.py at commit 352a766 (summary.csv)
+   * - 2 sense-current drift at ss
+     - no cascoded tail of the sweep keeps the sense current within 2.0 % over VIN at ss, 85 C (2.8 % at best), because the tail cascode has 46 mV at VIN 0.35 V
+     - medium
+     - open: the 2.0 % target comes from the ff cost, and at ss the drift costs 0.11 fA. Either the target is read per corner through that corner's cost, or the tail is regulated.
+     - doc/studies/dda_topology.py at commit 352a766 (tail.csv); pending row cell:dda
+   * - 3 the benches' options on the DDA
+     - with gmin 1e-18 and abstol 1e-20 the op of a first DDA netlist fails gmin and source stepping, and with the default options gmin stepping fails before source stepping converges; post.py voids both
+     - high
+     - open: the option choice must be made again on the DDA's decks, as the plan asks. The first netlist and its benches are kept off main.
+     - runs by hand on a first recipe, not committed
+
 Pair and mirror tilers
 ----------------------
 

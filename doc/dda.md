@@ -85,7 +85,7 @@ We take two stages with servoed input cascodes, for these reasons:
 
 ### Run
 
-The figures come from `python3 doc/studies/dda_topology.py` on commit ca81192, with the script not yet committed, so its tables are stamped ca81192+uncommitted. It made 76 ngspice runs in 26 s on 2 processes and wrote intrinsic_gain.csv, intrinsic_ranges.csv, follower.csv, summary.csv and tail.csv in doc/studies/dda_topology/.
+The figures come from `python3 doc/studies/dda_topology.py` on commit 352a766, where the script is committed; other work under cells/ and siklet/ was not, so its tables are stamped 352a766+uncommitted. A first run on ca81192 gave the same tables. It made 76 ngspice runs in 26 s on 2 processes and wrote intrinsic_gain.csv, intrinsic_ranges.csv, follower.csv, summary.csv and tail.csv in doc/studies/dda_topology/.
 
 - The intrinsic gain is a dc sweep of a shared gate voltage with each drain held by a source, read where each device's current crosses the wanted one. Its options are `abstol=1e-12 reltol=1e-5`, because its first op fails stepping at abstol 1e-15 on the 1/8 um pmos at ff.
 - The DDA decks use `gminsteps=0 gmin=1e-15 abstol=1e-15 reltol=1e-6 vntol=1e-10` (reltol 1e-5 and vntol 1e-8 in the transients). Gmin stepping fails on the servoed cascodes, and going straight to source stepping gave the same op to a few nV on the other passes at tt.
