@@ -589,3 +589,21 @@ Builds at once
      - high
      - siklet.units gives each load of the library a temporary folder of its own
      - test_compose.py::test_builds_at_once_do_not_collide (fails three runs in three without the fix); signoff faults
+
+Kit tools under load
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 the kit's DRC deck crashes and hangs with several threads
+     - CI of 8a6aee4 failed: test_kit_drc on sh_shielded, a clean cell, ended with KLayout 0.30.8 exiting 11 from its signal handler in sg13g2_maximal.drc, which runs with as many threads as there are cores. Rerun by hand on sh_shielded at 8 threads, two runs at a time: of 18 runs that ended, one segfaulted and one stopped on std::bad_alloc, and two more hung at the start of the deep-mode tables for over 14 minutes. The same cell at 1 thread: 30 of 30 clean, and faster (15 s against 21 s alone).
+     - high
+     - every test that runs the kit's deck passes --density_thr=1 (the deck's thread count for all tables) through one runner in tests/conftest.py, which also fails a run whose output shows a crash, whatever reports it left. signoff drc already runs the deck on one thread.
+     - test_kit_drc.py::test_kit_drc_fails_a_crashed_deck, test_kit_drc_fails_a_missing_gds; make test

@@ -99,17 +99,31 @@ def plant_cases(folder, cases, draw, top, pitch_um):
     return path, frames
 
 
+KIT_DRC_CRASH = ("Traceback", "Signal number:", "CalledProcessError")
+
+
+def run_kit_drc(path, top, run_dir, *options):
+    """The kit's run_drc.py without density on one thread: (exit status, log tail, reports).
+    A deck that crashed fails here, whatever reports it left."""
+    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
+    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
+    # KLayout 0.30.8 crashed in sg13g2_maximal.drc with 8 threads on a clean cell (CI of 8a6aee4,
+    # exit 11 from its signal handler); --density_thr sets the thread count of every table.
+    cmd = [sys.executable, script, f"--path={path}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density",
+           "--density_thr=1", *options]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
+    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
+    crash = [m for m in KIT_DRC_CRASH if m in p.stdout or m in p.stderr]
+    assert not crash, f"the kit's DRC crashed on {path} (exit {p.returncode}, {crash}): {log}"
+    reports = sorted(Path(run_dir).glob("*.lyrdb"))
+    assert reports, f"the kit's DRC wrote no report (exit {p.returncode}): {log}"
+    return p.returncode, log, reports
+
+
 def kit_drc_flags(path, frames, top, run_dir, *options):
     """The kit's run_drc.py (no density) on path: ({case name: rules raised}, rules the deck ran,
     report count, log). Every marker must lie in exactly one case's frame."""
-    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
-    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
-    cmd = [sys.executable, script, f"--path={path}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density",
-           *options]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
-    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    assert reports, f"the kit's DRC wrote no report (exit {p.returncode}): {log}"
+    _, log, reports = run_kit_drc(path, top, run_dir, *options)
 
     flags, categories = {name: set() for name in frames}, set()
     for report_path in reports:

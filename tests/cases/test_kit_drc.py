@@ -1,6 +1,4 @@
-import os
-import subprocess
-import sys
+import textwrap
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -8,7 +6,7 @@ import pytest
 
 from siklet import kit
 
-from conftest import ROOT, _cell_name
+from conftest import ROOT, _cell_name, run_kit_drc
 
 CELLS = sorted(_cell_name(p) for p in (ROOT / "cells").glob("*.yaml"))
 NBL_SHORT_UM = 0.25       # nBuLay edge this far inside the NWell ring's inner edge
@@ -16,13 +14,7 @@ NBL_SHORT_UM = 0.25       # nBuLay edge this far inside the NWell ring's inner e
 
 def kit_drc(gds, cell, run_dir):
     """The kit's run_drc.py without density; returns (rules fired with their counts, exit status, log tail)."""
-    script = os.path.join(kit.klayout_tech(), "tech", "drc", "run_drc.py")
-    assert os.path.isfile(script), f"{script} is missing: the kit's DRC can't run, so this fails"
-    p = subprocess.run([sys.executable, script, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={cell}",
-                        "--no_density"], capture_output=True, text=True, timeout=900)
-    log = f"{p.stdout[-2000:]}{p.stderr[-2000:]}"
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    assert reports, f"{cell}: the kit's DRC wrote no report (exit {p.returncode}): {log}"
+    status, log, reports = run_kit_drc(gds, cell, run_dir)
 
     # every rule counts, none is filtered
     fired = {}
@@ -34,7 +26,7 @@ def kit_drc(gds, cell, run_dir):
         for item in report.each_item():
             name = report.category_by_id(item.category_id()).name()
             fired[name] = fired.get(name, 0) + 1
-    return fired, p.returncode, log
+    return fired, status, log
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -61,3 +53,28 @@ def test_kit_drc_fails_an_nbulay_short_of_the_ring(built, tmp_path):
     fired, status, log = kit_drc(gds, "hold_switch", tmp_path / "drc")
     assert "nmosi.b" in fired, f"the kit's DRC missed an nBuLay {NBL_SHORT_UM} um short of the ring: {fired}"
     assert status == 1, f"the kit's DRC exited {status} on violations: {log}"
+
+
+FAKE_CRASH = """\
+    import pathlib, sys
+    run_dir = pathlib.Path([a for a in sys.argv if a.startswith("--run_dir=")][0].split("=", 1)[1])
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "x_main.lyrdb").write_text("")
+    print("ERROR: Signal number: 11")
+    sys.exit(11)
+"""
+
+
+def test_kit_drc_fails_a_crashed_deck(tmp_path, monkeypatch):
+    # a report from an earlier table and a crash in the next one
+    deck = tmp_path / "klayout" / "tech" / "drc"
+    deck.mkdir(parents=True)
+    (deck / "run_drc.py").write_text(textwrap.dedent(FAKE_CRASH))
+    monkeypatch.setattr(kit, "klayout_tech", lambda: str(tmp_path / "klayout"))
+    with pytest.raises(AssertionError, match="crashed"):
+        run_kit_drc(tmp_path / "a.gds", "a", tmp_path / "drc")
+
+
+def test_kit_drc_fails_a_missing_gds(tmp_path):
+    with pytest.raises(AssertionError, match="no report"):
+        run_kit_drc(tmp_path / "missing.gds", "missing", tmp_path / "drc")
