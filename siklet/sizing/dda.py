@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import dataclasses
 import math
 import os
@@ -10,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from .. import kit, spec
-from . import gm_id, hold
+from . import gm_id, hold, resistor
 from .decisions import DecisionError, read_decisions
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,6 +29,7 @@ KEYS = {
     "second_stage": {"current": None, "source": GROUP, "sink": GROUP},
     "compensation": ("capacitor", "resistor"),
     "bias": ("branch", "count"),
+    "levels": {"unit": None, "input_servo": ("l",), "tail_servo": ("l", "vds"), "fold_gate": ("l", "vds")},
     "bounds": {"supply": None, "headroom": None, "output_at_1v2": ("low", "high"),
                "output_at_1v08": ("low", "high")},
 }
@@ -43,6 +45,7 @@ HEADROOM_LEAST = 0.1                            # V
 OUTPUT = {"output_at_1v2": (1.2, 0.33, 0.87),   # VDD, lowest and highest output to reach
           "output_at_1v08": (1.08, 0.33, 0.82)}
 VIN_LOW = hold.VIN_MIN
+VIN_HIGH = hold.VIN_MAX_AT_VDD_MIN
 
 # CONDITIONS
 # Every device is sized at tt and 85 C, the temperature of the droop rows. The headroom and the
@@ -57,6 +60,12 @@ LOOP_GAIN = 1e3
 class Group:
     l: float            # um
     gm_id: float        # 1/V, target at the sizing temperature
+
+
+@dataclasses.dataclass(frozen=True)
+class Level:
+    l: float            # um
+    vds: float          # V, the drain voltage the level holds, at tt and the sizing temperature
 
 
 @dataclasses.dataclass(frozen=True)
@@ -81,6 +90,10 @@ class Decisions:
     resistor: float         # ohm
     bias_branch: float      # A
     bias_count: int
+    level_unit: float       # A, one unit of the bias mirrors
+    input_servo_l: float    # um
+    tail_servo: Level
+    fold_gate: Level
     supply_most: float      # A
     headroom_least: float   # V
     output: dict            # bounds key: (VDD, lowest, highest) in V
@@ -111,11 +124,13 @@ def load(path=DEFAULT):
             raise DecisionError(path, key, f"{problem}. {why}" if why else problem, allowed)
         return x
 
+    def level_l(key, unit):
+        return number(f"{key}.l", kit.MIN_SIZE[unit]["l"], spec.MAX_SIZE[unit]["l"], "um",
+                      "These are the kit's lv MOS PCell limits", scale=1e6)
+
     def group(key, unit):
-        l = number(f"{key}.l", kit.MIN_SIZE[unit]["l"], spec.MAX_SIZE[unit]["l"], "um",
-                   "These are the kit's lv MOS PCell limits", scale=1e6)
-        return Group(l, number(f"{key}.gm_id", hi=GM_ID_MOST, unit="/V",
-                               why="No device passes q/kT at 27 C"))
+        return Group(level_l(key, unit), number(f"{key}.gm_id", hi=GM_ID_MOST, unit="/V",
+                                                why="No device passes q/kT at 27 C"))
 
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
     topology = raw["topology"]
@@ -154,6 +169,13 @@ def load(path=DEFAULT):
         resistor=number("compensation.resistor", unit="ohm"),
         bias_branch=number("bias.branch", unit="A"),
         bias_count=count,
+        level_unit=number("levels.unit", unit="A"),
+        input_servo_l=level_l("levels.input_servo", nmos),
+        tail_servo=Level(level_l("levels.tail_servo", nmos),
+                         number("levels.tail_servo.vds", hi=VIN_LOW, why="The tail sits under the sense source")),
+        fold_gate=Level(level_l("levels.fold_gate", pmos),
+                        number("levels.fold_gate.vds", hi=hold.VDD_MIN - VIN_HIGH,
+                               why="The fold node stays above the sense drain at the highest VIN")),
         supply_most=number("bounds.supply", hi=SUPPLY_MOST * 1e6, unit="uA", why=target, shown=1e6),
         headroom_least=number("bounds.headroom", HEADROOM_LEAST, VIN_LOW, why=target),
         output=output,
@@ -579,6 +601,308 @@ def report(design, decisions, op=None):
     return "\n".join(lines) + "\n"
 
 
+# RECIPE
+RECIPE = ROOT / "cells" / "dda.yaml"
+PINS = ("H", "SH", "VB", "VN", "IBN", "IBP", "VDD", "VSS")
+# The recipe format names every net as a pin, so the cell's inner nets follow its eight ports.
+INNER = ("CS", "DS", "DP", "GC", "FS", "FP", "PC", "OS", "OP", "LR", "LO", "TX", "TC", "CA", "SK", "CZ")
+INPUT_SERVO_UNITS = 1   # of the pmos mirror, the input servo's feed
+TAIL_SERVO_UNITS = 2    # of the pmos mirror, the tail servo's feed
+SINK_RATIO = 10         # second-stage sink units per unit of its diode
+# The mos tiler leaves Via1 short of V1.a on units of an odd number of grid steps (0.475 and
+# 0.845 um were flagged), so every MOS unit W is a whole number of 10 nm.
+W_STEP = 0.01           # um
+RESISTOR_W = 0.5        # um, the kit's least rppd width
+RESISTOR_MAX_L = 50.0   # um, the longest unit of the nulling resistor
+MOS_UNIT = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Part:
+    """One array of the recipe. Its group letters skip D, which the netlister gives the dummies."""
+    name: str
+    kind: str           # nmos, pmos, cap_cmim or rppd
+    w: float            # um, one unit
+    l: float            # um, one unit; 0 where value sets it
+    groups: dict        # letter: (unit count, {terminal: net}, what it is)
+    body: str           # body net of a MOS array
+    well: str = ""      # isolated for an nmos in its own p-well
+    value: float = 0.0  # F or ohm, of a cap_cmim or rppd array
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    parts: list
+    supply: float       # A from VDD, both references included
+    levels: dict        # level name: (W um, L um, A, what sets it)
+
+
+def density_at_vgs(tables, kind, temp, l, vgs, where):
+    """ID/W in A/um at which the device's Vgs (Vsg of a pmos) is vgs, log-linear between the table's rows."""
+    rows = tables.curve(kind, temp, l, where)
+    if not rows[0].vgs <= vgs <= rows[-1].vgs:
+        raise DecisionError(where[0], where[1], f"a Vgs of {vgs:.4g} V of the lv {kind} at L = {l:g} um and {temp} C "
+                            "is outside the table", f"{rows[0].vgs:.4g} to {rows[-1].vgs:.4g} V")
+    at = min(max(bisect.bisect_left([row.vgs for row in rows], vgs), 1), len(rows) - 1)
+    lower, upper = rows[at - 1], rows[at]
+    share = (vgs - lower.vgs) / (upper.vgs - lower.vgs)
+    return math.exp(math.log(lower.density) + share * (math.log(upper.density) - math.log(lower.density)))
+
+
+def plan(design, decisions, hold_decisions=None, tables=None):
+    """The DDA's arrays from the sized devices, with the bias levels that the cell makes itself.
+
+    Every current of the cell is a whole number of units of levels.unit, mirrored from the bench's
+    references into IBN (an nmos diode) and out of IBP (a pmos diode):
+    - tail and sinks: the nmos mirror on IBN. Its unit is the tail bottom's W scaled to one unit of
+      current, and it sinks the tail, the auxiliary tail and the fold gate's branch.
+    - fold sources: the pmos mirror on IBP. Its unit is the fold source's W scaled likewise, and it
+      feeds the fold, both servos and the second stage's sink diode.
+    - input cascode gate GC: the input servo, an nmos on the common source with its gate on the sense
+      drain, pulls GC down until its own Vgs, which is the sense device's Vds, passes its feed current.
+      It is sized so that this Vgs is sense.cascode of the hold decisions, and the tail carries its feed
+      on top of the main pair's current.
+    - tail cascode gate TC: the tail servo, an nmos on VSS with its gate on the tail's middle node,
+      holds that node at levels.tail_servo.vds, so the tail current does not follow VIN.
+    - fold cascode gate PC: a pmos diode from VDD on one branch of the nmos mirror, whose Vsg is the
+      fold cascode's plus levels.fold_gate.vds, the fold sources' Vds.
+    - start-up: the fold sources carry more than the tail and the auxiliary tail draw, so the fold
+      nodes can't sit collapsed with the input servo off; a plan without that margin is refused.
+    - load cascode gate: the stacked load mirror's own diode on the partner's side.
+    - second-stage sink gate SK: an nmos diode on a tenth of the stage's current from the pmos mirror."""
+    hold_decisions = hold_decisions or hold.load()
+    tables = tables or gm_id.load()
+    path = decisions.path
+    d = design.devices
+    hot = SIZING_TEMPERATURE
+    unit = decisions.level_unit
+
+    def units(current, why):
+        count = round(current / unit)
+        if count < 1 or abs(count * unit - current) > 0.1 * current:
+            raise DecisionError(path, "levels.unit", f"{unit * 1e9:.4g} nA units give {why} "
+                                f"({current * 1e9:.4g} nA) {current / unit:.3g} units",
+                                "a unit current that divides every branch to within 10 %")
+        return count
+
+    def scaled(device, count):
+        w = unit_w(device.w * unit / device.current)
+        return check_w(w, device.kind, f"{count} units of {unit * 1e9:g} nA")
+
+    def check_w(w, kind, why, key="levels.unit"):
+        lo, hi = kit.MIN_SIZE[MOS_UNIT[kind]]["w"], spec.MAX_SIZE[MOS_UNIT[kind]]["w"]
+        if not lo - 1e-9 <= w <= hi + 1e-9:
+            raise DecisionError(path, key, f"{why} give a unit W of {w:g} um", f"{lo:g} to {hi:g} um")
+        return w
+
+    def sized_at_vgs(kind, l, current, vgs, key):
+        density = density_at_vgs(tables, kind, hot, l, vgs, (path, key))
+        return check_w(unit_w(current / density), kind, f"{current * 1e9:.4g} nA at Vgs {vgs:.4g} V", key)
+
+    # COUNTS
+    main_current = d["main"].current
+    servo = INPUT_SERVO_UNITS * unit
+    n_ref = units(decisions.bias_branch, "the reference current")
+    n_tail = units(2 * main_current, "the main pair's current") + INPUT_SERVO_UNITS
+    n_aux = units(d["aux.tail"].current, "the auxiliary tail")
+    n_fold = units(decisions.fold_current, "the fold current")
+    n_sink = units(decisions.second_current / SINK_RATIO, "the second stage's sink diode")
+    n_gate = n_ref
+    fold = n_fold * unit
+    load_branch = fold - (n_tail * unit - servo) / 2 - n_aux * unit / 2
+    if load_branch <= 0:
+        raise DecisionError(path, "fold.current", f"the fold leaves the load branch {load_branch * 1e9:.4g} nA",
+                            "a fold current above the main pair's and the auxiliary pair's")
+
+    # START-UP
+    # With the sense drain collapsed onto the common source the input servo is off, the tail takes
+    # its feed's share from the fold, and the fold nodes stay down unless the fold sources carry more
+    # than the tail and the auxiliary tail draw.
+    spare = 2 * fold - (n_tail + n_aux) * unit
+    if spare <= 0:
+        raise DecisionError(path, "fold.current", f"the fold sources carry {2 * fold * 1e9:.4g} nA against "
+                            f"{(n_tail + n_aux) * unit * 1e9:.4g} nA of tail and auxiliary tail, so the fold "
+                            "nodes can stay collapsed at power-up", "a fold that carries more than both tails")
+
+    # LEVEL DEVICES
+    servo_w = sized_at_vgs("nmos", decisions.input_servo_l, servo, hold_decisions.sense_cascode,
+                           "levels.input_servo.l")
+    tail_feed = TAIL_SERVO_UNITS * unit
+    tail_w = sized_at_vgs("nmos", decisions.tail_servo.l, tail_feed, decisions.tail_servo.vds,
+                          "levels.tail_servo.l")
+    fold_cascode = d["fold.cascode"]
+    cascode_vsg = tables.at("pmos", hot, fold_cascode.l, fold_cascode.current / fold_cascode.w,
+                            (path, "fold.cascode")).vgs
+    gate_current = n_gate * unit
+    gate_w = sized_at_vgs("pmos", decisions.fold_gate.l, gate_current, cascode_vsg + decisions.fold_gate.vds,
+                          "levels.fold_gate.l")
+    levels = {
+        "input servo": (servo_w, decisions.input_servo_l, servo, f"Vgs {hold_decisions.sense_cascode:g} V"),
+        "tail servo": (tail_w, decisions.tail_servo.l, tail_feed, f"Vgs {decisions.tail_servo.vds:g} V"),
+        "fold gate": (gate_w, decisions.fold_gate.l, gate_current,
+                      f"Vsg {cascode_vsg:.4g} + {decisions.fold_gate.vds:g} V"),
+    }
+
+    # ARRAYS
+    def half(device):
+        return unit_w(device.w / 2)
+
+    load_b, load_c = d["load.bottom"], d["load.cascode"]
+    parts = [
+        Part("MAIN", "nmos", half(d["main"]), d["main"].l, {
+            "A": (2, {"d": "DS", "g": "H", "s": "CS"}, "sense device"),
+            "B": (2, {"d": "DP", "g": "SH", "s": "CS"}, "partner")}, "CS", "isolated"),
+        Part("CASC", "nmos", half(d["input_cascode"]), d["input_cascode"].l, {
+            "A": (2, {"d": "FS", "g": "GC", "s": "DS"}, "sense cascode"),
+            "B": (2, {"d": "FP", "g": "GC", "s": "DP"}, "partner cascode")}, "CS", "isolated"),
+        Part("SERVO", "nmos", servo_w, decisions.input_servo_l, {
+            "A": (1, {"d": "GC", "g": "DS", "s": "CS"}, "input servo")}, "CS", "isolated"),
+        Part("NBIAS", "nmos", scaled(d["tail.bottom"], n_tail), d["tail.bottom"].l, {
+            "A": (n_ref, {"d": "IBN", "g": "IBN", "s": "VSS"}, "IBN diode"),
+            "B": (n_tail, {"d": "TX", "g": "IBN", "s": "VSS"}, "tail bottom"),
+            "C": (n_aux, {"d": "CA", "g": "IBN", "s": "VSS"}, "auxiliary tail"),
+            "E": (n_gate, {"d": "PC", "g": "IBN", "s": "VSS"}, "fold gate branch")}, "VSS"),
+        Part("TAILC", "nmos", unit_w(d["tail.cascode"].w), d["tail.cascode"].l, {
+            "A": (1, {"d": "CS", "g": "TC", "s": "TX"}, "tail cascode")}, "VSS"),
+        Part("TSERVO", "nmos", tail_w, decisions.tail_servo.l, {
+            "A": (1, {"d": "TC", "g": "TX", "s": "VSS"}, "tail servo")}, "VSS"),
+        Part("AUX", "nmos", half(d["aux.pair"]), d["aux.pair"].l, {
+            "A": (2, {"d": "FS", "g": "VB", "s": "CA"}, "auxiliary on VB"),
+            "B": (2, {"d": "FP", "g": "VN", "s": "CA"}, "auxiliary on VN")}, "VSS"),
+        Part("PBIAS", "pmos", scaled(d["fold.source"], n_fold), d["fold.source"].l, {
+            "A": (n_ref, {"d": "IBP", "g": "IBP", "s": "VDD"}, "IBP diode"),
+            "B": (n_fold, {"d": "FS", "g": "IBP", "s": "VDD"}, "fold source, sense side"),
+            "C": (n_fold, {"d": "FP", "g": "IBP", "s": "VDD"}, "fold source, partner side"),
+            "E": (INPUT_SERVO_UNITS, {"d": "GC", "g": "IBP", "s": "VDD"}, "input servo feed"),
+            "F": (TAIL_SERVO_UNITS, {"d": "TC", "g": "IBP", "s": "VDD"}, "tail servo feed"),
+            "G": (n_sink, {"d": "SK", "g": "IBP", "s": "VDD"}, "second-stage sink diode feed")}, "VDD"),
+        Part("FGATE", "pmos", gate_w, decisions.fold_gate.l, {
+            "A": (1, {"d": "PC", "g": "PC", "s": "VDD"}, "fold gate diode")}, "VDD"),
+        Part("FOLDC", "pmos", half(fold_cascode), fold_cascode.l, {
+            "A": (2, {"d": "OS", "g": "PC", "s": "FS"}, "fold cascode, sense side"),
+            "B": (2, {"d": "OP", "g": "PC", "s": "FP"}, "fold cascode, partner side")}, "VDD"),
+    ]
+    load = {"A": (2, {"d": "OP", "g": "OP", "s": "LR"}, "load cascode diode"),
+            "B": (2, {"d": "OS", "g": "OP", "s": "LO"}, "load cascode"),
+            "C": (2, {"d": "LR", "g": "LR", "s": "VSS"}, "load bottom diode"),
+            "E": (2, {"d": "LO", "g": "LR", "s": "VSS"}, "load bottom")}
+    if (load_b.w, load_b.l) == (load_c.w, load_c.l):
+        parts.append(Part("LOAD", "nmos", half(load_b), load_b.l, load, "VSS"))
+    else:
+        parts.append(Part("LOADC", "nmos", half(load_c), load_c.l, {k: load[k] for k in "AB"}, "VSS"))
+        parts.append(Part("LOADB", "nmos", half(load_b), load_b.l, {"A": load["C"], "B": load["E"]}, "VSS"))
+    sink_w = check_w(unit_w(d["second.sink"].w / SINK_RATIO), "nmos", f"{SINK_RATIO} sink units",
+                     "second_stage.sink.gm_id")
+    parts += [
+        Part("STAGE2", "pmos", unit_w(d["second.source"].w), d["second.source"].l, {
+            "A": (1, {"d": "SH", "g": "OS", "s": "VDD"}, "second-stage source")}, "VDD"),
+        Part("SINK", "nmos", sink_w, d["second.sink"].l, {
+            "A": (1, {"d": "SK", "g": "SK", "s": "VSS"}, "sink diode"),
+            "B": (SINK_RATIO, {"d": "SH", "g": "SK", "s": "VSS"}, "second-stage sink")}, "VSS"),
+        Part("RZ", "rppd", RESISTOR_W, 0.0, {"A": (resistor_units(decisions.resistor), {"p": "OS", "n": "CZ"},
+                                                  "nulling resistor")}, "VSS", value=decisions.resistor),
+        Part("CC", "cap_cmim", 0.0, 0.0, {"A": (1, {"top": "CZ", "bottom": "SH"}, "Miller capacitor")}, "",
+             value=decisions.capacitor),
+    ]
+
+    # SUPPLY
+    # VDD carries the pmos mirror's outputs, the second stage, and the IBN reference's stand-in.
+    supply = (2 * n_ref + 2 * n_fold + INPUT_SERVO_UNITS + TAIL_SERVO_UNITS + n_sink + n_gate) * unit \
+        + SINK_RATIO * n_sink * unit
+    if supply > decisions.supply_most * (1 + TOLERANCE):
+        raise DecisionError(path, "bounds.supply", f"the cell's branches draw {supply * 1e6:.4g} uA",
+                            f"at most {decisions.supply_most * 1e6:g} uA")
+    return Plan(parts, supply, levels)
+
+
+def resistor_units(ohms):
+    """Fewest rppd units of RESISTOR_W whose length stays within RESISTOR_MAX_L."""
+    return max(1, math.ceil(ohms / resistor.unit_ohms(RESISTOR_W, RESISTOR_MAX_L)))
+
+
+def unit_w(w):
+    return round(round(w / W_STEP) * W_STEP, 6)
+
+
+def centred_pattern(counts, path, name):
+    """One row of unit letters, as a list of rows, in which every group has its centroid on the centre.
+    Units pair up about the centre, inner pairs first, shared out so that each group spreads over the
+    row. A group of odd count takes the middle unit, so only one may be odd. The row is not folded,
+    because a pmos mirror tiled in rows left its middle units beyond LU.a of the n-well's ring."""
+    odd = [g for g, n in counts.items() if n % 2]
+    if len(odd) > 1:
+        raise DecisionError(path, "levels.unit", f"the {name} array's groups {', '.join(odd)} have odd unit counts",
+                            "a unit current that leaves at most one odd count in an array")
+    cols = sum(counts.values())
+    row = [""] * cols
+    if odd:
+        row[cols // 2] = odd[0]
+    left = {g: n // 2 for g, n in counts.items()}
+    given = dict.fromkeys(counts, 0)
+    for k in reversed(range(cols // 2)):
+        group = max(left, key=lambda g: (left[g] / (counts[g] // 2) if left[g] else -1, -given[g]))
+        row[k] = row[cols - 1 - k] = group
+        left[group] -= 1
+        given[group] += 1
+    return ["".join(row)]
+
+
+def recipe_text(plan_, decisions, hold_decisions):
+    path = _relative(decisions.path)
+    lines = [
+        f"# Generated by python3 -m siklet.sizing.dda --write from {path} and "
+        f"{_relative(hold_decisions.path)}. Do not edit.",
+        "# Folded-cascode DDA with an nmos main pair, two stages and Miller compensation; bias from IBN and IBP.",
+        "cell: dda",
+        "about: folded-cascode DDA, sense device on H and partner on SH in one isolated p-well, auxiliary pair on "
+        "VB and VN, servoed input and tail cascodes, pmos second stage",
+        f"pins: [{', '.join(PINS + INNER)}]",
+        "arrays:",
+    ]
+    for part in plan_.parts:
+        counts = {g: n for g, (n, _, _) in part.groups.items()}
+        pattern = centred_pattern(counts, decisions.path, part.name)
+        rows, cols = len(pattern), len(pattern[0])
+        single = rows * cols == 1
+        lines += [f"  - name: {part.name}", f"    unit: {MOS_UNIT.get(part.kind, part.kind)}"]
+        if part.kind == "cap_cmim":
+            lines.append(f"    value: {part.value * 1e12:g}p")
+        elif part.kind == "rppd":
+            lines += [f"    w: {part.w:g}", f"    value: {part.value / 1e3:g}k"]
+        else:
+            lines += [f"    w: {part.w:g}", f"    l: {part.l:g}"]
+        mos = part.kind in MOS_UNIT
+        dummies = 1 if mos and not single else 0
+        lines += ["    fingers: 1", f"    rows: {rows}", f"    columns: {cols}",
+                  f"    pattern: {'/'.join(pattern) if not single else 'A'}", f"    dummies: {dummies}"]
+        if part.kind == "pmos":
+            lines.append("    well: nwell")
+        elif part.well == "isolated":
+            lines += ["    well: isolated", "    iso_net: VDD"]
+        lines += ["    ring: none" if part.kind == "cap_cmim" else "    ring: ptap"]
+        if part.kind != "cap_cmim":
+            lines.append("    ring_net: VSS")
+        lines.append("    nets:")
+        for letter, (_, nets, what) in part.groups.items():
+            terms = dict(nets, b=part.body) if mos else nets
+            lines.append(f"      {letter}: {{{', '.join(f'{t}: {n}' for t, n in terms.items())}}}   # {what}")
+        if dummies:
+            lines.append(f"      dummy: {{d: {part.body}, g: {part.body}, s: {part.body}, b: {part.body}}}")
+    return "\n".join(lines) + "\n"
+
+
+def plan_report(plan_):
+    lines = ["", "recipe arrays (unit W, L; units per group)"]
+    for part in plan_.parts:
+        groups = ", ".join(f"{what} {n}" for n, _, what in part.groups.values())
+        size_ = (f"{part.value * 1e12:g} pF" if part.kind == "cap_cmim" else f"{part.value / 1e3:g} kohm"
+                 if part.kind == "rppd" else f"{part.w:g}/{part.l:g} um")
+        lines.append(f"  {part.name:<7} {part.kind:<8} {size_:<14} {groups}")
+    lines.append("bias levels: " + "; ".join(f"{name} {w:g}/{l:g} um at {i * 1e9:.4g} nA ({why})"
+                                           for name, (w, l, i, why) in plan_.levels.items()))
+    lines.append(f"cell supply with both references {plan_.supply * 1e6:.4g} uA")
+    return "\n".join(lines) + "\n"
+
 def _relative(path):
     where = Path(path).resolve()
     return where.relative_to(ROOT).as_posix() if where.is_relative_to(ROOT) else str(path)
@@ -588,16 +912,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siklet.sizing.dda",
                                      description="Size the DDA from its decisions and print the table.")
     parser.add_argument("--no-op", action="store_true", help="skip the op of the kit's models beside the table")
+    what = parser.add_mutually_exclusive_group()
+    what.add_argument("--write", action="store_true", help=f"write {RECIPE.relative_to(ROOT)}")
+    what.add_argument("--check", action="store_true", help=f"exit 1 if {RECIPE.relative_to(ROOT)} differs")
     args = parser.parse_args(argv)
     try:
         decisions = load()
-        design = size(decisions)
-        op = None if args.no_op else operating_point(design)
+        hold_decisions = hold.load()
+        design = size(decisions, hold_decisions)
+        plan_ = plan(design, decisions, hold_decisions)
+        op = None if args.no_op or args.write or args.check else operating_point(design)
     except DecisionError as e:
         sys.exit(str(e))
-    except RuntimeError as e:
+    except (RuntimeError, resistor.KitParameterError) as e:
         sys.exit(f"siklet.sizing.dda: {e}")
-    print(report(design, decisions, op), end="")
+    text = recipe_text(plan_, decisions, hold_decisions)
+    name = RECIPE.relative_to(ROOT)
+    if args.check:
+        if not RECIPE.is_file():
+            sys.exit(f"{name} is missing; run python3 -m siklet.sizing.dda --write")
+        if RECIPE.read_text() != text:
+            sys.exit(f"{name} differs from what the decisions give; run python3 -m siklet.sizing.dda --write")
+        return
+    if args.write:
+        RECIPE.write_text(text)
+        print(f"wrote {name}")
+        return
+    print(report(design, decisions, op) + plan_report(plan_), end="")
 
 
 if __name__ == "__main__":
