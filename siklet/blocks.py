@@ -58,7 +58,8 @@ def compose(recipe):
             if p.edge != "pin" or p.net in pinned:
                 continue
             x1, y1, x2, y2 = p.box
-            pin(top, p.net, p.metal, x1 + dx, y1, x2 + dx, y2)
+            if p.net in recipe.pins:
+                pin(top, p.net, p.metal, x1 + dx, y1, x2 + dx, y2)
             pinned.add(p.net)
     else:
         # one Metal3 track per net below and above the row, each the net's pin
@@ -70,7 +71,7 @@ def compose(recipe):
                 for p in b.ports:
                     if p.edge == edge and p.net not in nets:
                         nets.append(p.net)
-            order = [n for n in recipe.pins if n in nets]
+            order = [n for n in recipe.nets if n in nets]
             stubs = {net: [(p, dx, ab if edge == "bottom" else at) for a, b, dx, ab, at in built
                            for p in b.ports if p.edge == edge and p.net == net] for net in order}
             row_edge = y_bot if edge == "bottom" else y_top
@@ -86,7 +87,10 @@ def compose(recipe):
                         y0 = p.land
                     rect(scratch, p.metal, xc - p.w / 2, min(y0, yc), xc + p.w / 2, max(y0, yc))
                     via_stack(scratch, xc, yc, *_track_stack(p.metal))
-                pin(scratch, net, TRACK_METAL, x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
+                if net in recipe.pins:
+                    pin(scratch, net, TRACK_METAL, x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
+                else:
+                    rect(scratch, TRACK_METAL, x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
                 _take(scratch, top, drawn.setdefault(net, {}))
                 pinned.add(net)
         clash = _clashes(drawn)
@@ -97,6 +101,10 @@ def compose(recipe):
     if missing:
         raise spec.SpecError(recipe.path, "pins", f"no array lands on {', '.join(missing)}",
                              "pins that some array's nets name")
+    missing = [n for n in recipe.inner if n not in pinned]
+    if missing:
+        raise spec.SpecError(recipe.path, "inner", f"no array lands on {', '.join(missing)}",
+                             "nets that some array's nets name")
     _check_cell_names(recipe, top, built)
 
     # NETLIST VIEWS

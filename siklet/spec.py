@@ -37,7 +37,7 @@ TERMINALS = {
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 PATTERN = re.compile(r"^[A-Z]+(/[A-Z]+)*$")
 
-RECIPE_KEYS = {"cell": True, "about": False, "pins": True, "arrays": True}
+RECIPE_KEYS = {"cell": True, "about": False, "pins": True, "inner": False, "arrays": True}
 ARRAY_KEYS = {"name": True, "unit": True, "w": False, "l": False, "value": False, "fingers": True,
               "rows": False, "columns": False, "pattern": True, "dummies": True, "ring": True,
               "ring_net": False, "well": False, "iso_net": False, "nets": True}
@@ -90,6 +90,12 @@ class Recipe:
     about: str
     pins: list
     arrays: list
+    inner: list = dataclasses.field(default_factory=list)
+
+    @property
+    def nets(self):
+        """Pins, then the nets joined inside the cell."""
+        return self.pins + self.inner
 
 
 # NUMBERS AS WRITTEN
@@ -327,15 +333,26 @@ def parse(path, data):
     if len(set(pins)) != len(pins):
         raise SpecError(path, "pins", "names a pin twice", "each pin once")
 
+    # nets that join arrays inside the cell and are no port of it
+    inner = data.get("inner", [])
+    if not isinstance(inner, list):
+        raise SpecError(path, "inner", "must be a list of net names")
+    inner = [_name(path, f"inner[{i}]", n) for i, n in enumerate(inner)]
+    if len(set(inner)) != len(inner):
+        raise SpecError(path, "inner", "names a net twice", "each net once")
+    both = [n for n in inner if n in pins]
+    if both:
+        raise SpecError(path, "inner", f"names the pin {both[0]}", "nets that are not pins")
+
     arrays = data["arrays"]
     if not isinstance(arrays, list) or not arrays:
         raise SpecError(path, "arrays", "must be a non-empty list of array descriptions")
-    out = [parse_array(path, f"arrays[{i}]", a, pins) for i, a in enumerate(arrays)]
+    out = [parse_array(path, f"arrays[{i}]", a, pins, inner) for i, a in enumerate(arrays)]
     names = [a.name for a in out]
     if len(set(names)) != len(names):
         raise SpecError(path, "arrays", "names an array twice", "each array name once")
-    _check_cell_names(path, cell, pins, out)
-    return Recipe(str(path), cell, str(data.get("about", "")), pins, out)
+    _check_cell_names(path, cell, pins + inner, out)
+    return Recipe(str(path), cell, str(data.get("about", "")), pins, out, inner)
 
 
 # CELL NAMES
@@ -360,9 +377,9 @@ def array_cells(cell, array):
     return [array.name, f"{array.name}_unit", f"{array.name}_unit_{device}"]
 
 
-def _check_cell_names(path, cell, pins, arrays):
+def _check_cell_names(path, cell, nets, arrays):
     maker = {cell: "the cell itself"}
-    maker |= {channel_cell(cell, net, edge): "a channel track" for net in pins for edge in EDGES}
+    maker |= {channel_cell(cell, net, edge): "a channel track" for net in nets for edge in EDGES}
     for i, a in enumerate(arrays):
         made = array_cells(cell, a)
         for name in made:
@@ -374,7 +391,7 @@ def _check_cell_names(path, cell, pins, arrays):
 
 
 # ARRAY
-def parse_array(path, where, a, pins):
+def parse_array(path, where, a, pins, inner=()):
     _keys(path, where, a, ARRAY_KEYS)
     k = lambda key: f"{where}.{key}"  # noqa: E731
     name = _name(path, k("name"), a["name"])
@@ -519,8 +536,9 @@ def parse_array(path, where, a, pins):
     for g, tn in nets.items():
         _keys(path, k(f"nets.{g}"), tn, {t: True for t in terms})
         for t, n in tn.items():
-            if n not in pins:
-                raise SpecError(path, k(f"nets.{g}.{t}"), f"{_shown(n)} is not a pin", ", ".join(pins))
+            if n not in pins and n not in inner:
+                raise SpecError(path, k(f"nets.{g}.{t}"), f"{_shown(n)} is not a pin or an inner net",
+                                ", ".join([*pins, *inner]))
 
     return Array(name, unit, size.get("w", 0.0), size.get("l", 0.0), value, fingers, rows, cols,
                  pattern, dummies, ring, ring_net, well, iso_net, nets)

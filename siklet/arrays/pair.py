@@ -28,9 +28,9 @@ def grid(array):
 
 
 def net_order(array, recipe, terminals):
-    """Nets that the units' `terminals` reach, in the recipe's pin order."""
+    """Nets that the units' `terminals` reach, in the recipe's net order."""
     used = {tn[t] for tn in array.nets.values() for t in terminals}
-    return [n for n in recipe.pins if n in used]
+    return [n for n in recipe.nets if n in used]
 
 
 def compile(ly, array, recipe, kind="pair"):
@@ -95,7 +95,7 @@ def compile(ly, array, recipe, kind="pair"):
 
     # BUSES
     # One Metal2 bus per net left of the units gathers its tracks and leaves the cell at the bottom.
-    order = [n for n in recipe.pins if n in tracks]
+    order = [n for n in recipe.nets if n in tracks]
     bus_x = {n: kit.snap(x_lo - BUS_GAP - BUS_W / 2 - k * BUS_PITCH) for k, n in enumerate(order)}
     for n, ys in tracks.items():
         for y in ys:

@@ -604,7 +604,6 @@ def report(design, decisions, op=None):
 # RECIPE
 RECIPE = ROOT / "cells" / "dda.yaml"
 PINS = ("H", "SH", "VB", "VN", "IBN", "IBP", "VDD", "VSS")
-# The recipe format names every net as a pin, so the cell's inner nets follow its eight ports.
 INNER = ("CS", "DS", "DP", "GC", "FS", "FP", "PC", "OS", "OP", "LR", "LO", "TX", "TC", "CA", "SK", "CZ")
 INPUT_SERVO_UNITS = 1   # of the pmos mirror, the input servo's feed
 TAIL_SERVO_UNITS = 2    # of the pmos mirror, the tail servo's feed
@@ -856,7 +855,8 @@ def recipe_text(plan_, decisions, hold_decisions):
         "cell: dda",
         "about: folded-cascode DDA, sense device on H and partner on SH in one isolated p-well, auxiliary pair on "
         "VB and VN, servoed input and tail cascodes, pmos second stage",
-        f"pins: [{', '.join(PINS + INNER)}]",
+        f"pins: [{', '.join(PINS)}]",
+        f"inner: [{', '.join(INNER)}]",
         "arrays:",
     ]
     for part in plan_.parts:

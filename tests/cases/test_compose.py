@@ -247,3 +247,25 @@ def test_builds_at_once_do_not_collide(tmp_path):
     for run in runs:
         out, err = run.communicate(timeout=300)
         assert run.returncode == 0, err
+
+
+# INNER NETS
+def test_inner_nets_have_no_pin_or_port(built):
+    recipe = spec.load(ROOT / "cells" / "dda.yaml")
+    assert recipe.inner, "dda.yaml has no inner net"
+    ly = db.Layout()
+    ly.read(str(built / "gds" / "dda.gds"))
+    top = ly.cell("dda")
+    texts = {s.text.string for s in top.shapes(ly.layer(*kit.LAYERS["Metal3.text"])).each() if s.is_text()}
+    assert texts == set(recipe.pins)
+    head = next(line for line in (built / "spice" / "dda.spice").read_text().splitlines()
+                if line.startswith(".subckt"))
+    assert head.split()[2:] == recipe.pins
+
+
+def test_inner_net_that_no_array_lands_on_is_refused(tmp_path):
+    text = (ROOT / "cells" / "sh_shielded.yaml").read_text().replace("pins: [", "inner: [LOST]\npins: [", 1)
+    path = tmp_path / "lost.yaml"
+    path.write_text(text)
+    with pytest.raises(spec.SpecError, match="lost.yaml: inner: no array lands on LOST"):
+        blocks.compose(spec.load(path))

@@ -447,3 +447,37 @@ def test_a_description_the_tiler_cant_draw_names_file_and_array(tmp_path):
     assert r.returncode == 1
     assert f"{p}: arrays.CH: group" in r.stderr and "Traceback" not in r.stderr
     assert not (tmp_path / "build" / "gds" / "hold_cap.gds").exists()
+
+
+# INNER NETS
+def test_inner_net_that_is_a_pin(tmp_path):
+    d = recipe()
+    d["inner"] = ["SH"]
+    fails(write(tmp_path, d), "inner", "names the pin SH")
+
+
+def test_inner_net_twice(tmp_path):
+    d = recipe()
+    d["inner"] = ["X", "X"]
+    fails(write(tmp_path, d), "inner", "names a net twice")
+
+
+def test_inner_not_a_list(tmp_path):
+    d = recipe()
+    d["inner"] = "X"
+    fails(write(tmp_path, d), "inner", "must be a list")
+
+
+def test_net_neither_pin_nor_inner(tmp_path):
+    d = recipe()
+    d["inner"] = ["X"]
+    d["arrays"][0]["nets"]["A"]["b"] = "Y"
+    fails(write(tmp_path, d), "arrays[0].nets.A.b", "'Y' is not a pin or an inner net")
+
+
+def test_inner_net_loads(tmp_path):
+    d = recipe()
+    d["inner"] = ["X"]
+    d["arrays"][0]["nets"]["A"]["b"] = "X"
+    r = spec.load(write(tmp_path, d))
+    assert r.inner == ["X"] and r.nets == r.pins + ["X"]
