@@ -5,6 +5,9 @@
 * vcm_aux (VB and VN at the middle code), trim_pin_end and ibias come from benches/dda.inc.
 .csparam vcm_aux={vcm_aux}
 
+* trial
+.option gmin=1e-15 abstol=1e-15 gminsteps=0
+
 * The deck drives vramp: 0 V, or the start-up bench's ramp from -vdd.
 Vdd vdd vramp {vdd}
 Vss vss 0 0

@@ -25,6 +25,22 @@ def _cell_name(yaml_path):
     return yaml_path.stem
 
 
+# LAYOUT NOT YET BUILT
+# The DDA's layout is its own step after the netlist: it is emitted, but not yet wired or labelled.
+DDA_LAYOUT = {
+    "centroid": "listed miss: the DDA's inner nets carry no label, so the centroid check can't tell "
+                "groups on inner nets apart (layout of dda not built yet)",
+    "kit_lvs": "listed miss: the gates of the DDA's single-unit arrays (SERVO, TSERVO, TAILC, STAGE2, "
+               "FGATE) and the nulling resistor's ends do not reach their tracks (layout of dda not built yet)",
+}
+
+
+def cell_params(cells, check, key=lambda c: c):
+    """Cells as pytest params, with the DDA a strict listed miss of `check`."""
+    return [pytest.param(c, id=str(key(c)), marks=pytest.mark.xfail(strict=True, reason=DDA_LAYOUT[check]))
+            if key(c) == "dda" and check in DDA_LAYOUT else pytest.param(c, id=str(key(c))) for c in cells]
+
+
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """A folder of the session's own with gds/, spice/ and cdl/ of every cell of cells/*.yaml."""

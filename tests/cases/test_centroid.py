@@ -10,7 +10,7 @@ from siklet import kit, spec
 from siklet.checks.centroid import SIDES, check_centroids, checked_arrays, main
 from siklet.checks.rings import CheckError
 
-from conftest import patched_copy
+from conftest import cell_params, patched_copy
 
 ROOT = Path(__file__).resolve().parents[2]
 GRID_UM = kit.GRID
@@ -74,7 +74,7 @@ def test_new_cells_are_checked():
     assert {"pair_n", "pair_p", "mirror_p"} <= {p.stem for p in RECIPES}
 
 
-@pytest.mark.parametrize("recipe_path", RECIPES, ids=lambda p: p.stem)
+@pytest.mark.parametrize("recipe_path", cell_params(RECIPES, "centroid", key=lambda p: p.stem))
 def test_every_group_measured_and_centred(built, recipe_path):
     recipe = spec.load(recipe_path)
     result = check_centroids(gds_of(built, recipe_path), recipe_path)
@@ -88,7 +88,7 @@ def test_every_group_measured_and_centred(built, recipe_path):
             assert abs(group.dx) <= GRID_UM and abs(group.dy) <= GRID_UM
 
 
-@pytest.mark.parametrize("recipe_path", RECIPES, ids=lambda p: p.stem)
+@pytest.mark.parametrize("recipe_path", cell_params(RECIPES, "centroid", key=lambda p: p.stem))
 def test_dummies_equal_on_every_side(built, recipe_path):
     result = check_centroids(gds_of(built, recipe_path), recipe_path)
     for array in checked_arrays(spec.load(recipe_path)):

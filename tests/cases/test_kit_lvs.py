@@ -4,7 +4,7 @@ import pytest
 from siklet import kit
 from siklet.checks import kitlvs
 
-from conftest import ROOT, _cell_name
+from conftest import ROOT, _cell_name, cell_params
 
 CELLS = sorted(_cell_name(p) for p in (ROOT / "cells").glob("*.yaml"))
 
@@ -27,7 +27,7 @@ def _run_hold_switch(built, gds, run_dir):
 
 # CLEAN CELLS
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", cell_params(CELLS, "kit_lvs"))
 def test_kit_lvs_matches_own_netlist(built, cell, tmp_path):
     r = kitlvs.run(str(built / "gds" / f"{cell}.gds"), str(built / "cdl" / f"{cell}.cdl"), cell, str(tmp_path))
     assert r.ok, f"{cell}: {r.status}: {r.mismatches}"

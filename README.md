@@ -18,6 +18,7 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 | mirror_p | lv pmos mirror 1:1:2, 2/2 um units, CABCCBAC, A diode-connected, one ring of dummies | G D1 D2 VDD VSS |
 | bias_r | the beta multiplier's bias resistor, one string of six 1 x 35.3 um rppd units (55.17 kohm), one ring of dummies, ptap guard ring as the body; the recipe is written by `python3 -m siklet.sizing.bias` | RP RN VSS |
 | rpair | two matched rppd strings of two 1/10 um units each, ABBA, one ring of dummies, ptap guard ring | RA1 RA2 RB1 RB2 VSS |
+| dda | folded-cascode DDA with two stages (doc/dda.md): sense device on H and partner on SH in one isolated p-well, auxiliary pair on VB and VN, Miller compensation by rppd and cap_cmim; netlist only, its layout is not wired yet; the recipe and benches/dda.inc are written by `python3 -m siklet.sizing.dda --write` | H SH VB VN IBN IBP VDD VSS |
 
 An rppd array joins each group's units head to head into one string in a single row. Its `value` is
 group A's string resistance, from which the unit length is solved with the kit's sheet and head
@@ -27,7 +28,11 @@ ring the pattern, and every unit of a group reaches its nets through straps of t
 the unit's total width over its `fingers`. A pattern whose groups don't share the array's centre (AB,
 ABAB, AABB) is refused, and siklet.checks.centroid measures each group's centroid from the GDS.
 
-The rest of the block (S1, S2, DDA, bias, clock generator) is not built yet. Every part not built and
+A cell of several arrays joins them on one Metal3 track per net below and above the row. Nets listed
+under `pins` are the subcircuit's ports and get a pin and a label on their track. Nets listed under
+`inner` are joined the same way but are neither ports nor labelled.
+
+The rest of the block (S1, S2, bias, clock generator) and the DDA's layout are not built yet. Every part not built and
 every unmet figure is a row of signoff/pending.
 
 ## Benches
