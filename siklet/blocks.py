@@ -15,6 +15,7 @@ TRACK_W = 0.40        # Metal3 track, wide enough for a Via2 pad
 TRACK_PITCH = 0.80
 CHANNEL_GAP = 0.60    # array edge to the first track
 TRACK_METAL = "Metal3"
+JOIN_METAL = "Metal4"  # straps right of the row between a net's two tracks
 
 
 def compose(recipe):
@@ -65,6 +66,7 @@ def compose(recipe):
         # one Metal3 track per net below and above the row, each the net's pin
         _check_stubs(recipe, built)
         drawn = {}       # net: {metal: Region} of the channels' own shapes
+        track_y = {}     # (net, edge): y of its track
         for edge in spec.EDGES:
             nets = []
             for a, b, dx, _, _ in built:
@@ -79,6 +81,7 @@ def compose(recipe):
             for k, net in enumerate(order):
                 off = gap + k * TRACK_PITCH + TRACK_W / 2
                 yc = row_edge - off if edge == "bottom" else row_edge + off
+                track_y[net, edge] = yc
                 scratch = ly.create_cell(spec.channel_cell(recipe.cell, net, edge))
                 for p, dx, y0 in stubs[net]:
                     xc = p.x + dx
@@ -93,6 +96,18 @@ def compose(recipe):
                     rect(scratch, TRACK_METAL, x_left, yc - TRACK_W / 2, x_right, yc + TRACK_W / 2)
                 _take(scratch, top, drawn.setdefault(net, {}))
                 pinned.add(net)
+
+        # A net with stubs below and above the row has two tracks, which no array need join.
+        both = [n for n in recipe.nets if (n, "bottom") in track_y and (n, "top") in track_y]
+        for k, net in enumerate(both):
+            xs = x_right + CHANNEL_GAP + k * TRACK_PITCH + TRACK_W / 2
+            scratch = ly.create_cell(spec.channel_cell(recipe.cell, net, spec.JOIN))
+            for edge in spec.EDGES:
+                yc = track_y[net, edge]
+                rect(scratch, TRACK_METAL, x_right, yc - TRACK_W / 2, xs + TRACK_W / 2, yc + TRACK_W / 2)
+                via_stack(scratch, xs, yc, TRACK_METAL, JOIN_METAL)
+            rect(scratch, JOIN_METAL, xs - TRACK_W / 2, track_y[net, "bottom"], xs + TRACK_W / 2, track_y[net, "top"])
+            _take(scratch, top, drawn.setdefault(net, {}))
         clash = _clashes(drawn)
         if clash:
             raise spec.SpecError(recipe.path, "arrays", f"the channels' stubs and tracks collide: {clash}",

@@ -359,6 +359,7 @@ def parse(path, data):
 # A layout takes a cell name once, and KLayout adds $1 to a name made a second time, so a clash is
 # refused here before anything is drawn. blocks.compose checks the drawn layout as well.
 EDGES = ("bottom", "top")
+JOIN = "join"
 
 
 def channel_cell(cell, net, edge):
@@ -379,7 +380,7 @@ def array_cells(cell, array):
 
 def _check_cell_names(path, cell, nets, arrays):
     maker = {cell: "the cell itself"}
-    maker |= {channel_cell(cell, net, edge): "a channel track" for net in nets for edge in EDGES}
+    maker |= {channel_cell(cell, net, edge): "a channel track" for net in nets for edge in (*EDGES, JOIN)}
     for i, a in enumerate(arrays):
         made = array_cells(cell, a)
         for name in made:

@@ -25,13 +25,10 @@ def _cell_name(yaml_path):
     return yaml_path.stem
 
 
-# LAYOUT NOT YET BUILT
-# The DDA's layout is its own step after the netlist: it is emitted, but not yet wired or labelled.
+# LISTED MISSES OF THE DDA'S LAYOUT
 DDA_LAYOUT = {
     "centroid": "listed miss: the DDA's inner nets carry no label, so the centroid check can't tell "
                 "groups on inner nets apart (layout of dda not built yet)",
-    "kit_lvs": "listed miss: the gates of the DDA's single-unit arrays (SERVO, TSERVO, TAILC, STAGE2, "
-               "FGATE) and the nulling resistor's ends do not reach their tracks (layout of dda not built yet)",
 }
 
 

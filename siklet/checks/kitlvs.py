@@ -101,6 +101,26 @@ def _pair_problems(kind, pair, where):
     return []
 
 
+def _unswapped(refs, paired):
+    """Terminal pairs of one net less those of a matched resistor taken by its other end.
+    The comparer matches a resistor either way round and then pairs its terminals by name."""
+    lone_layout = [r for r in refs if r.second() is None and r.first() is not None]
+    lone_schematic = [r for r in refs if r.first() is None and r.second() is not None]
+    dropped = set()
+    for a in lone_layout:
+        device = a.first().device()
+        if not isinstance(device.device_class(), db.DeviceClassResistor) or device.id() not in paired:
+            continue
+        ends = {a.first().terminal_id()}
+        for b in lone_schematic:
+            other = b.second()
+            if (id(b) not in dropped and other.device().id() == paired[device.id()].id()
+                    and {other.terminal_id()} | ends == {0, 1}):
+                dropped |= {id(a), id(b)}
+                break
+    return [r for r in refs if id(r) not in dropped]
+
+
 def read_lvsdb(path, top):
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path}: the LVS deck wrote no database under this name")
@@ -126,6 +146,8 @@ def read_lvsdb(path, top):
             problems.append(f"circuit {name}: {circuit.status()}")
 
         where = f"{name}: "
+        paired = {pair.first().id(): pair.second() for pair in xref.each_device_pair(circuit)
+                  if pair.first() is not None and pair.second() is not None and str(pair.status()) == "Match"}
         for kind, pairs in (("pin", xref.each_pin_pair(circuit)), ("device", xref.each_device_pair(circuit)),
                             ("subcircuit", xref.each_subcircuit_pair(circuit))):
             for pair in pairs:
@@ -138,8 +160,8 @@ def read_lvsdb(path, top):
                 problems.append(f"{where}layout net {net.first().name} joins the labels {labels}")
             if net.first() is None or net.second() is None:
                 continue
-            for refs in (xref.each_net_terminal_pair(net), xref.each_net_pin_pair(net),
-                         xref.each_net_subcircuit_pin_pair(net)):
+            terminals = _unswapped(list(xref.each_net_terminal_pair(net)), paired)
+            for refs in (terminals, xref.each_net_pin_pair(net), xref.each_net_subcircuit_pin_pair(net)):
                 for ref in refs:
                     if ref.first() is None:
                         problems.append(f"{where}net {_name(net.first())}: {_ref_name(ref.second())} "

@@ -222,3 +222,65 @@ def test_empty_database_fails(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError, match="no cross-reference"):
         kitlvs.read_lvsdb(str(path), "hold_switch")
+
+
+# RESISTOR ENDS
+
+class _Device:
+    def __init__(self, number, cls):
+        self.number, self.cls = number, cls
+
+    def id(self):
+        return self.number
+
+    def device_class(self):
+        return self.cls
+
+
+class _Terminal:
+    def __init__(self, device, terminal):
+        self._device, self.terminal = device, terminal
+
+    def device(self):
+        return self._device
+
+    def terminal_id(self):
+        return self.terminal
+
+
+class _Ref:
+    def __init__(self, first, second):
+        self._first, self._second = first, second
+
+    def first(self):
+        return self._first
+
+    def second(self):
+        return self._second
+
+
+def _lone_pair(cls, layout_end, schematic_end):
+    layout, schematic = _Device(1, cls), _Device(7, cls)
+    refs = [_Ref(_Terminal(layout, layout_end), None), _Ref(None, _Terminal(schematic, schematic_end))]
+    return refs, {1: schematic}
+
+
+@pytest.mark.parametrize("ends", [(0, 1), (1, 0)])
+def test_swapped_resistor_ends_are_one_match(ends):
+    refs, paired = _lone_pair(db.DeviceClassResistor(), *ends)
+    assert kitlvs._unswapped(refs, paired) == []
+
+
+def test_same_end_twice_stays_a_mismatch():
+    refs, paired = _lone_pair(db.DeviceClassResistor(), 0, 0)
+    assert len(kitlvs._unswapped(refs, paired)) == 2
+
+
+def test_swapped_mos_ends_stay_a_mismatch():
+    refs, paired = _lone_pair(db.DeviceClassMOS4Transistor(), 0, 2)
+    assert len(kitlvs._unswapped(refs, paired)) == 2
+
+
+def test_resistor_of_another_pair_stays_a_mismatch():
+    refs, _ = _lone_pair(db.DeviceClassResistor(), 0, 1)
+    assert len(kitlvs._unswapped(refs, {1: _Device(8, db.DeviceClassResistor())})) == 2

@@ -65,7 +65,7 @@ We take two stages with servoed input cascodes, for these reasons:
 - With a fixed level shift on the input cascodes, the sense device's Vds moves 12 mV over VIN, because the cascode's Vds swings about 0.5 V and its gm/gds is below 60. Its gate current then moves 2.7 fA at ff, where the allocation is 1 fA. The servo holds the Vds within 0.14 mV, and the gate current moves 0.36 fA at ff and at most 0.14 fA elsewhere.
 - By hand, the budget's costs at ff (0.189 fA per mV of Vds, 0.249 fA per 1 % of current) predict both gate current spreads at ff within 4 %.
 
-### What the sizing code has to settle
+### What the study left to the sizing
 
 - The servo amplifier. The stand-in had 40 dB of gain and a unity gain of 10 MHz, and its output reached 1.05 V (0.15 V under VDD) at ff and VIN 0.85 V (follower.csv).
 - The tail. The sense current moves 3.6 % over VIN at ss, against the 2.0 % target, because at VIN 0.35 V the tail's cascode has only 46 mV. The 2.0 % is derived from the ff cost, and at ss the same spread moves the gate current by 0.11 fA. Either the target is read per corner through that corner's cost, or the tail is regulated. Rerunning the chosen pass with other tails gives at best 2.8 % at ss (tail.csv):
@@ -92,3 +92,59 @@ The figures come from `python3 doc/studies/dda_topology.py` on commit 352a766, w
 - The loop is broken at SH by a 1e21 H inductor to the partner's gate and a 1e21 F capacitor to an ac source. The DC loop gain is read at 1e-5 Hz and must agree within 0.05 dB a decade above. The phase margin is 180 deg plus the phase of -v(SH)/v(partner gate) at unity gain.
 - The sense gate current is the model's value (ige), because the ammeter on H converges only to abstol. Both must agree within 2 fA, or the run fails.
 - Every log passes benches/post.py's problem(), and a failed run fails the study.
+
+## Sizing
+
+siklet/sizing/dda.py sizes every device from cells/decisions/dda.yaml and cells/decisions/hold.yaml at
+tt, 85 C. Each group's length and gm/ID are decisions, its current follows from the sense device's 50 nA
+and the decided branch currents, and its width comes from the committed gm/ID table of the kit's models
+(siklet/sizing/gm_id.csv). The op column is the kit model's own gm/gds at the sized point.
+
+| group | kind | W/L um | current nA | gm/ID 1/V | gm/gds | op gm/gds |
+|---|---|---|---|---|---|---|
+| main pair | nmos | 1.0/0.5 | 50 | 25.3 | 19.8 | 19.8 |
+| input cascode | nmos | 2.52/1 | 50 | 25.8 | 25.3 | 24.3 |
+| tail bottom | nmos | 4.16/4 | 100 | 24 | 36.9 | 35.5 |
+| tail cascode | nmos | 3.74/2 | 100 | 25 | 30.5 | 29.4 |
+| auxiliary pair | nmos | 1.10/4 | 26.4 | 24 | 36.9 | 36.5 |
+| auxiliary tail | nmos | 0.62/4 | 52.8 | 20 | 35.6 | 38.3 |
+| fold source | pmos | 3.37/4 | 100 | 20 | 498 | 450 |
+| fold cascode | pmos | 0.77/1 | 23.6 | 24 | 427 | 446 |
+| load bottom and cascode | nmos | 0.98/4 | 23.6 | 24 | 36.9 | 36.9 |
+| second-stage source | pmos | 3.63/1 | 2500 | 12 | 81.2 | 73.3 |
+| second-stage sink | nmos | 2.85/4 | 2500 | 10 | 33.4 | 32.1 |
+
+- The sizing estimates 68.6 dB for the first stage and 28.6 dB for the second, 97.1 dB of loop gain
+  at tt, 85 C and VIN 0.6 V, and a unity gain of 1.0 MHz from gm1 over 2 pi Cc.
+- The input offset by Pelgrom's relation is 8.14 mV (sigma), so 4 sigma is 32.6 mV inside the
+  +/-34 mV trim. The main pair gives 7.8 mV of it.
+- The supply estimate is 3.2 uA against the 6 uA bound, and 3.3 uA with both references.
+- At VIN 0.35 V the sense source sits 0.147 V above VSS at 27 C, and the tail's two V* add to
+  0.137 V, so the tail keeps 11 mV of margin there. The sizing refuses a decision that leaves less
+  than the bounds of the decisions file (headroom 0.1 V, output range 0.33 to 0.87 V at 1.2 V).
+
+The figures are printed by `python3 -m siklet.sizing.dda` on commit 68cb0a1.
+
+## Cell
+
+The same command with `--write` turns the sizing into cells/dda.yaml, a recipe of fifteen arrays, and
+writes the benches' parameters to benches/dda.inc. Currents are set by mirror ratios of a 25 nA unit
+from IBN and IBP. Inside the cell three levels are made from those references:
+- the input servo, an nmos of 0.48/4 um at 25 nA on the common source, whose gate is the sense drain,
+  holds the sense device's Vds at its own Vgs (0.15 V at tt, 85 C) and drives the input cascodes' gates;
+- the tail servo, 1.95/1 um at 50 nA, holds the tail bottom's drain at 0.1 V through the tail cascode's gate;
+- a pmos diode of 0.48/4 um at 100 nA sets the fold cascodes' gate.
+
+| port | use |
+|---|---|
+| H | sense device's gate, the hold node |
+| SH | output and the partner's gate |
+| VB, VN | auxiliary pair, the trim |
+| IBN | nmos reference, 100 nA into the cell |
+| IBP | pmos reference, 100 nA out of the cell |
+| VDD, VSS | supplies; VDD also biases the isolated p-well's n-ring |
+
+The main pair and the input cascodes share one isolated p-well on the common source CS. The nulling
+resistor is twelve rppd units of 25 kohm in series, and the Miller capacitor one 0.2 pF cap_cmim. The
+netlist has no m= on any instance, and each unit is its own line. The layout of the arrays is drawn and
+passes DRC, but it is not wired yet (see the pending list).
