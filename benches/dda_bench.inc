@@ -5,8 +5,8 @@
 * vcm_aux (VB and VN at the middle code), trim_pin_end and ibias come from benches/dda.inc.
 .csparam vcm_aux={vcm_aux}
 
-* trial
-.option gmin=1e-15 abstol=1e-15 gminsteps=0
+* DDA simulator options, surveyed in doc/sim_options.md
+.option gmin=1e-15 abstol=1e-15 gminsteps=0 noopiter
 
 * The deck drives vramp: 0 V, or the start-up bench's ramp from -vdd.
 Vdd vdd vramp {vdd}
@@ -29,4 +29,6 @@ Bg2_standin g2 0 V = v(sh) + {dp}
 Xcore sh hin sh g1 g2 vdd vss sh_shielded
 Cload_standin sh 0 1p
 
-Xdut h sh vb vn ibn ibp vdd vss dda
+* The meter carries the DDA's own supply current, the IBN stand-in's left out.
+Vdd_meter vdd vdd_dda 0
+Xdut h sh vb vn ibn ibp vdd_dda vss dda

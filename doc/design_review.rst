@@ -450,13 +450,68 @@ What the DDA's topology study and first sizing showed. The cell is not on main y
    * - 2 sense-current drift at ss
      - no cascoded tail of the sweep keeps the sense current within 2.0 % over VIN at ss, 85 C (2.8 % at best), because the tail cascode has 46 mV at VIN 0.35 V
      - medium
-     - open: the 2.0 % target comes from the ff cost, and at ss the drift costs 0.11 fA. Either the target is read per corner through that corner's cost, or the tail is regulated.
-     - doc/studies/dda_topology.py at commit 352a766 (tail.csv); pending row cell:dda
+     - open: the cell's tail servo regulates the bottom device, but its cascode is below saturation at VIN 0.35 V at most corners, and the sense current moves 7.30 % at sf 27 C and 4.96 % at ss_hot 1.08 V. The gate current, which the 2.0 % stands for, moves 0.46 and 0.26 fA there, inside its 1 fA allocation.
+     - doc/studies/dda_topology.py at commit 352a766 (tail.csv); track and range benches (doc/dda.md); pending row cell:dda
    * - 3 the benches' options on the DDA
      - with gmin 1e-18 and abstol 1e-20 the op of a first DDA netlist fails gmin and source stepping, and with the default options gmin stepping fails before source stepping converges; post.py voids both
      - high
-     - open: the option choice must be made again on the DDA's decks, as the plan asks. The first netlist and its benches are kept off main.
-     - runs by hand on a first recipe, not committed
+     - the DDA's decks set gmin 1e-15, abstol 1e-15, gminsteps 0 and noopiter, which agree with the kit's defaults within 0.001 uV on SH - H and 0.0005 % on every branch current where both converge; gate currents are read from the model, not from a meter. fs at 27 C and ff_cold at -40 C still void some benches.
+     - benches/settings/dda_options.py (doc/sim_options.md, section DDA benches); doc/dda.md results
+
+DDA netlist and first layout
+----------------------------
+
+What the DDA's recipe, its first build and the checks on it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1 every net of a recipe was a port
+     - the recipe format took only pins, so the DDA's sixteen inner nets were ports of a 24-pin subcircuit and its benches had to name them
+     - medium
+     - a recipe's `inner` list names nets that are joined on channel tracks like pins but have no pin, label or port. The DDA has its eight ports.
+     - test_spec.py (inner net cases); test_compose.py::test_inner_nets_have_no_pin_or_port, test_inner_net_that_no_array_lands_on_is_refused
+   * - 2 a net on both edges of a row had two unjoined tracks
+     - in the DDA, DS, PC, TX, TC and OS land below the row on some arrays and above it on others, and no array joins the two, so the kit's LVS found the gates of SERVO, TSERVO, TAILC, STAGE2 and FGATE and one end of the nulling resistor on separate nets
+     - high
+     - compose joins such a net's two tracks by a Metal4 strap right of the row. signoff drc, lvs and pex pass on the DDA.
+     - test_kit_lvs.py::test_kit_lvs_matches_own_netlist[dda] (failed before, passes after); signoff run --only drc,lvs,pex
+   * - 3 the kit LVS wrapper failed a resistor matched end for end
+     - the comparer matched the DDA's nulling resistor with its ends swapped and the deck printed its pass line, but the wrapper paired terminals by name and listed both ends as unmatched
+     - medium
+     - where a matched resistor's two lone ends sit on one matched net, they count as one match. Any other lone terminal still fails.
+     - test_kit_lvs.py (swapped ends in either order pass; the same end twice, a MOS and a resistor of another pair fail)
+   * - 4 the centroid check can't see inner nets
+     - it names nets by their labels, and the DDA's inner nets carry none, so every group on an inner net reads as an unlabelled net and matches no group
+     - medium
+     - open: listed miss until the layout step gives the check a way to name inner nets that the kit's LVS does not read as ports.
+     - test_centroid.py::test_every_group_measured_and_centred[dda], test_dummies_equal_on_every_side[dda] (strict xfail)
+   * - 5 the DDA's first layout is large and slow
+     - fifteen arrays in one row take 46392 um^2, against the stretch bound of 20000 um^2 for the whole block, and its 400 um tracks load the first stage's output: on the extracted netlist the loop bench at tt gives 74.3 dB but a phase margin of -41 deg and a unity gain of 0.28 to 0.37 MHz, where the schematic gives 75 deg and 1.0 to 1.2 MHz
+     - high
+     - open: the layout step places the arrays in rows and keeps the high-impedance nets short. Rows dda_pm and stretch:area stay pending.
+     - signoff sim loop --corner tt on the extracted netlist, commit 2f962bb; pending rows shielded_sh:spec:dda_pm and stretch:area
+   * - 6 the loop bench counts the common-mode gain
+     - T/(1-T) from the closed loop equals the loop gain only for an ideal differential input; against a loop broken at the partner's gate it reads 2.0 dB low at VIN 0.6 V and 20 to 32 dB low at VIN 0.35 V (common-mode gain -33), and its margin 2 to 5 deg high
+     - medium
+     - open: an exact bench needs the partner's gate on a pin of its own. Both methods keep every margin above 60 deg on the schematic.
+     - test_dda_loop_xcheck.py (gain comparison a strict xfail; margin and the closed-loop formula pass)
+   * - 7 settling misses 4 us
+     - the rising edge of a 0.5 V step takes 5.1 to 7.8 us to 0.5 mV, the falling edge 3.1 to 4.5 us
+     - medium
+     - open: not yet traced; the input servo's slow recovery seen in the topology study is the first suspect.
+     - settle bench, doc/dda.md; pending row cell:dda
+   * - 8 the DDA starts only through its servo feeds
+     - there is no start-up path apart from the 25 nA feed of the input servo, which pulls the cascodes' gate up while the servo is off; without it the DDA has no working operating point
+     - medium
+     - the feed is the start-up path, and the start-up bench meets 20 us at tt (12.0 us) and ss_hot. A planted fault removes it.
+     - test_dda_startup.py (clean copy within 20 us, patched copy void); tests/faults/dda_no_startup.patch
 
 Pair and mirror tilers
 ----------------------

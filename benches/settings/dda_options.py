@@ -45,22 +45,16 @@ def option_sets():
 
 
 def devices():
-    """The DDA's MOS groups (MAIN_A, PBIAS_G ...) with the instance paths of their units, dummies left out."""
+    """The DDA's MOS groups (MAIN_A, SERVO ...) with the instance paths of their units, dummies left out."""
     groups = {}
     for line in NETLISTS[1].read_text().splitlines():
         word = line.split()
-        if not word or not re.fullmatch(r"X\w+_[A-Z]\d+", word[0]) or word[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        if len(word) < 6 or not word[0].startswith("X") or word[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             continue
-        group = re.sub(r"\d+$", "", word[0][1:])
+        group = re.sub(r"(_[A-Z])\d+$", r"\1", word[0][1:])   # XMAIN_A1 is group MAIN_A, XSTAGE2 stands alone
         if group.endswith("_D"):
             continue
-        model = "n" + word[5]
-        groups.setdefault(group, []).append(f"@n.xdut.{word[0].lower()}.{model}")
-    # single devices are named without a group letter (XSERVO, XTAILC ...)
-    for line in NETLISTS[1].read_text().splitlines():
-        word = line.split()
-        if word and re.fullmatch(r"X[A-Z0-9]+", word[0]) and len(word) > 5 and word[5].startswith("sg13_lv_"):
-            groups[word[0][1:]] = [f"@n.xdut.{word[0].lower()}.n{word[5]}"]
+        groups.setdefault(group, []).append(f"@n.xdut.{word[0].lower()}.n{word[5]}")
     return groups
 
 
@@ -79,7 +73,6 @@ def deck(corner, option_line, groups):
         bench,
         "Vstep_standin hstep 0 0",
         "Vramp_standin vramp 0 0",
-        f".param vin_survey={VIN}",
         ".control",
         "set num_threads=1",
         f"alter vvin dc = {VIN}",
@@ -126,13 +119,13 @@ def run(folder, text, spiceinit):
 
 
 def figures(text, names):
-    """{name: value} of the figures printed once and whole; the log's troubles are judged apart."""
+    """{name: value} of the figures printed once and whole, or None; the log's troubles are judged apart."""
     values = {}
     for name in names:
         lines = post.figure_lines(text, name)
         value = post.figure_value(lines[0]) if len(lines) == 1 else None
         if value is None:
-            raise SystemExit(f"dda_options: figure {name} is missing or garbled")
+            return None
         values[name] = value
     return values
 
@@ -158,29 +151,28 @@ def worst_current(reference, values):
     return worst, where
 
 
-def section(rows, made, date, count):
+def section(rows, bench_line, made, date, count):
     table = ["| corner | options | how the op was reached | post.py | SH - H, uV | change from kit, uV | "
              "sense ige, fA | worst branch current change from kit |",
              "|---|---|---|---|---|---|---|---|"]
     table += rows
+    corners = ", ".join(f"{name} at {values[3]} C" for name, values in CORNERS.items())
     return f"""{HEADING}
 
-The DDA decks set `gmin=1e-15 abstol=1e-15 gminsteps=0` in benches/dda_bench.inc, which overrides the project's options for them alone.
+The DDA decks override the project's options with `{bench_line.removeprefix(".option ")}` in benches/dda_bench.inc.
 With the project's options ngspice fails gmin and source stepping on the DDA and falls back to a transient op, which voids every run.
-Gmin stepping also fails at the kit's own options, so the DDA decks skip it and go straight to source stepping.
+The direct iteration did not converge on the DDA in any of our runs, and gmin stepping fails even at the kit's own options.
+The first matrix of the direct iteration can also be singular at the nulling resistor's rppd string, which voids the run, so the DDA decks go straight to source stepping (gminsteps=0 noopiter).
 Note that abstol 1e-15 leaves an ammeter's reading uncertain by about 1 fA, so the benches read the sense device's gate current from the model (ige) and never from a meter.
 
-The survey runs the DDA's op at VIN {VIN} V and VDD {VDD} V with the bench's own stand-ins, once without any .option line (the kit's defaults), once with the DDA decks' line and once with the project's options.
-It compares SH - H, the sense device's ige and the drain current of every device group of the DDA (dummies left out) with the kit's run.
-
-| corner | temperature |
-|---|---|
-{chr(10).join(f"| {name} | {values[3]} C |" for name, values in CORNERS.items())}
+The survey runs the DDA's op at VIN {VIN} V and VDD {VDD} V with the benches' own stand-ins at {corners}.
+Each corner is run without any .option line (the kit's defaults), with the DDA decks' line and with the project's options.
+SH - H, the sense device's ige and the drain current of every device group of the DDA (dummies left out) are compared with the kit's run.
+A run that post.py voids is still compared, so the table shows what a voided run would have printed.
 
 {chr(10).join(table)}
 
 Run of {made} on {date}: {count} op runs of `python3 {SCRIPT}`, whose decks and logs are in build/settings/dda/.
-A run that post.py voids is still compared, so the table shows what a voided run would have printed.
 """
 
 
@@ -203,17 +195,22 @@ def main():
         for label, line in sets.items():
             code, text = run(RUNS / f"{corner}_{label}", deck(corner, line, groups), spiceinit)
             count += 1
-            if code:
-                raise SystemExit(f"dda_options: ngspice exited {code} at {corner} with the {label} options")
-            values = figures(text, names)
-            if label == REFERENCE:
-                reference = values
-            verdict = post.problem(text, names)
-            worst, where = worst_current(reference, values)
+            values = None if code else figures(text, names)
             shown = line.removeprefix(".option ") or "none (kit)"
-            rows.append(f"| {corner} | {shown} | {route(text)} | {'void' if verdict else 'clean'} | "
-                        f"{values['sh_minus_h_uv']:.4f} | {values['sh_minus_h_uv'] - reference['sh_minus_h_uv']:+.4f} | "
-                        f"{values['sense_ige_fa']:.4f} | {worst:.2g} % ({where}) |")
+            if label == REFERENCE:
+                if values is None:
+                    raise SystemExit(f"dda_options: the run at {corner} with the kit's options gave no op")
+                reference = values
+            if values is None:
+                rows.append(f"| {corner} | {shown} | {route(text)}, no op | void | | | | |")
+            else:
+                verdict = post.problem(text, names)
+                worst, where = worst_current(reference, values)
+                change = "reference" if label == REFERENCE else f"{worst:.2g} % ({where})"
+                rows.append(f"| {corner} | {shown} | {route(text)} | {'void' if verdict else 'clean'} | "
+                            f"{values['sh_minus_h_uv']:.4f} | "
+                            f"{values['sh_minus_h_uv'] - reference['sh_minus_h_uv']:+.4f} | "
+                            f"{values['sense_ige_fa']:.4f} | {change} |")
             print(rows[-1])
 
     commit = git("rev-parse", "--short", "HEAD")
@@ -224,7 +221,7 @@ def main():
     # Replace our own section at the end of the report, keeping what choose_options.py wrote.
     text = REPORT.read_text()
     head = text.split(f"\n{HEADING}\n")[0].rstrip("\n")
-    REPORT.write_text(head + "\n\n" + section(rows, made, date, count))
+    REPORT.write_text(head + "\n\n" + section(rows, sets["dda"], made, date, count))
     print(f"wrote {REPORT.relative_to(ROOT)}")
 
 

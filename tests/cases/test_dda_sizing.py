@@ -570,6 +570,8 @@ def tree(tmp_path):
     tree = tmp_path / "tree"
     for part in ("siklet", "cells"):
         shutil.copytree(dda.ROOT / part, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
+    (tree / "benches").mkdir()
+    shutil.copy(dda.BENCH_INC, tree / "benches" / "dda.inc")
     return tree
 
 
@@ -636,6 +638,18 @@ def test_check_fails_on_a_stale_recipe_and_leaves_it(tree):
     assert run.returncode == 1, run.stdout + run.stderr
     assert "cells/dda.yaml differs" in run.stderr
     assert recipe.read_text() == stale
+
+
+def test_check_fails_on_a_stale_bench_include(tree):
+    include = tree / "benches" / "dda.inc"
+    include.write_text(include.read_text().replace("trim_pin_end=", "trim_pin_end=2*"))
+    run = sizing(tree, "--check")
+    assert run.returncode == 1 and "benches/dda.inc differs" in run.stderr, run.stdout + run.stderr
+
+
+def test_trim_pin_end_is_the_trim_range_over_the_auxiliary_ratio():
+    # +/-34 mV at the input over a gm ratio of 0.5
+    assert "trim_pin_end=0.068" in dda.BENCH_INC.read_text()
 
 
 def test_check_fails_on_a_missing_recipe(tree):

@@ -48,6 +48,11 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
 | floor | the droop of an ideal 1 pF beside the hold core | sim_floor |
 | ratio | the TG core's droop over the hold core's, the latter floored at 0.05 mV | none yet |
 | rstring | the resistance of bias_r and of both rpair strings | none; tests/cases/test_resistor.py compares it with the hand figure |
+| loop | the DDA's DC loop gain and phase margin from the closed loop, T/(1-T), least over VIN | dda_gain, dda_pm |
+| track | SH - H and the sense device's gate current, Vds and current over VIN against VIN 0.6 V | none; doc/dda.md |
+| range | the DDA's output range, tail headroom and margins at VIN 0.35 V, supply current | none; doc/dda.md |
+| startup | the DDA from a supply ramp with SH at 0 V, both trim ends, VIN 0.35 and 0.85 V | none; test_dda_startup.py |
+| settle | SH after a 0.5 V step of VIN, both edges | none; doc/dda.md |
 
 - The calibration finds the zero-current offset at VIN 0.6 V by a dc sweep with H held, puts the
   stand-in half a trim step (0.02 mV) off it, and holds that code at every VIN. The trim range
@@ -55,6 +60,8 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
   `python3 -m siklet.sizing.hold` writes from cells/decisions/hold.yaml.
 - Ground sits at the held value. The kit's cap_cmim has a 55 mohm series resistor, and at 0.35 to
   0.85 V against ground its rounding gives 1 to 5 mV of false drift per 100 ms on C_H.
+- The DDA's benches (benches/dda_bench.inc) add their own option line, which converges on the DDA
+  where the hold options do not (doc/sim_options.md, section DDA benches).
 - Every bench runs with gmin=1e-18 abstol=1e-20 (signoff/sim_options.toml, written by
   benches/settings/choose_options.py, report in doc/sim_options.md). benches/post.py voids a run
   whose log shows a transient op, failed stepping, a singular matrix, an iteration limit, a failed

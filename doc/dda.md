@@ -148,3 +148,62 @@ The main pair and the input cascodes share one isolated p-well on the common sou
 resistor is twelve rppd units of 25 kohm in series, and the Miller capacitor one 0.2 pF cap_cmim. The
 netlist has no m= on any instance, and each unit is its own line. The layout of the arrays is drawn and
 passes DRC, but it is not wired yet (see the pending list).
+
+## Results on the schematic
+
+Every bench runs with `signoff sim signoff/shielded_sh.toml BENCH --corner C --schematic`, at each
+locked corner's own temperature and again with `--at temp=85`. The loop bench runs at 1.2 V, as its
+rows ask; track and range run at the corner's own supply. The per-VIN tables are in doc/dda/
+(loop.csv, track.csv and range.csv from doc/dda/collect.py, startup.csv and settle.csv), each stamped
+with the commit it ran on (2f962bb with the benches uncommitted). Least or worst over VIN 0.35, 0.6 and
+0.85 V:
+
+| corner, temp C, vdd V | gain dB | PM deg | track uV | sense gate fA | sense Vds mV | sense current % | headroom V | supply uA | start-up us | settling us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| target | 80 | 60 | 35.9 | 1 | 2.65 | 2.0 | 0.1 | 6 | 20 | 4 |
+| tt 27 1.2 | 74.3 | 75.0 | 3.07 | 0.14 | 1.07 | 1.34 | 0.151 | 3.54 | 12.0 | 6.21 |
+| tt 85 1.2 | 98.4 | 75.0 | 3.70 | 0.08 | 1.09 | 0.58 | 0.213 | 3.54 | 6.56 | 5.48 |
+| ss_hot 85 1.08 | 77.9 | 78.4 | 6.44 | 0.26 | 8.99 | 4.96 | 0.150 | 3.47 | 6.98 | 6.54 |
+| ff_cold -40 1.32 | 69.2 | 73.4 | void | void | void | void | 0.146 | 3.63 | not run | void |
+| ff_cold 85 1.32 | 87.6 (1.2 V) | 74.2 (1.2 V) | 9.32 | 0.38 | 0.91 | 1.00 | 0.274 | 3.61 | not run | void |
+| sf 27 1.2 | 71.9 | 76.6 | 15.6 | 0.46 | 1.19 | 7.30 | 0.123 | 3.52 | not run | 7.83 |
+| sf 85 1.2 | 95.7 | 74.7 | 2.82 | 0.05 | 1.13 | 0.55 | 0.181 | 3.52 | not run | 5.49 |
+| fs 27 1.2 | void | void | void | void | void | void | void | void | not run | 5.95 |
+| fs 85 1.2 | 95.5 | 75.9 | 3.70 | 0.17 | 1.06 | 0.69 | void | void | not run | 5.12 |
+
+- The locked rows (gain at least 60 dB, margin at least 60 deg) hold on the schematic wherever the
+  loop bench converges. fs at 27 C does not: source stepping fails at VIN 0.6 V and ngspice falls back to
+  a transient op, which the post script voids.
+- Tracking and the sense device's gate current drift, the budget's own figures, meet their targets at
+  every corner that converged. The Vds and current targets are the ff proxies of the 1 fA allocation,
+  and they miss at ss_hot (1.08 V) and sf 27 C, where the gate current still moves by 0.26 and 0.46 fA.
+- The tail cascode is below its saturation voltage at VIN 0.35 V at most corners (tail_cascode_margin_mv
+  in range.csv, -206 mV at tt 27 C). The tail servo keeps the bottom device's current, but the sense
+  current drift at sf follows from it.
+- Settling misses the 4 us target at every corner: the rising edge takes 5.1 to 7.8 us, the falling edge
+  3.1 to 4.5 us.
+- Start-up meets 20 us where it ran. The DDA has no start-up path apart from its servos' feeds: the
+  input servo's 25 nA feed pulls the cascodes' gate GC up while the servo is off. With that feed removed
+  (tests/faults/dda_no_startup.patch) there is no working operating point and the bench is void.
+
+### What the loop bench reads
+
+The loop bench reads L = T/(1 - T) from the closed loop, because the partner's gate and the output are
+one net inside the cell. This counts the DDA's common-mode gain as loop gain. A second deck that breaks
+the loop at the partner's gate in a copy of the netlist (tests/cases/test_dda_loop_xcheck.py) gives at
+tt, 27 C, VIN 0.6 V 106.7 dB and 75.75 deg against the bench's 104.7 dB and 76.23 deg. The margin agrees,
+the gain reads 2.0 dB low, and the test keeps the gain comparison as a listed miss. At VIN 0.35 V, where
+the common-mode gain is -33, scratch runs of the broken loop give 105.0 dB and 70.5 deg against the
+bench's 74.3 dB and 75.0 deg. The bench's least margin is thus 2 to 5 deg optimistic, and its least gain
+20 to 32 dB pessimistic. An exact bench needs the partner's gate on a pin of its own.
+
+A hand estimate from the op's gm and gds gives 109.9 dB at the same point, 3.2 dB above the broken loop,
+because the second stage's gate tunnelling current, multiplied by that stage's gain, loads OS and has
+no conductance in the op.
+
+### On the extracted netlist
+
+The layout is drawn in one row of 46392 um^2. At tt the loop bench gives 74.3 dB and a phase margin of
+-41 deg on the extracted netlist, with the unity gain at 0.28 to 0.37 MHz, because the long tracks load
+the first stage's output. At sf the extracted loop bench meets a singular matrix. The layout step must
+shorten those nets.

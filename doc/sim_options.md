@@ -48,3 +48,30 @@ Every node of the survey is held by a source, so it shows how abstol settles the
 A node that the circuit sets itself (a loop's output, or H during a hold) settles within vntol and reltol instead, which stay at ngspice's defaults.
 The deck holds lv devices only, and the cap_cmim model has no leakage, so its two currents are exactly 0.
 A bench whose post is benches/post.py turns a circuit that these options do not suit into a voided run rather than a wrong figure.
+
+## DDA benches
+
+The DDA decks override the project's options with `gmin=1e-15 abstol=1e-15 gminsteps=0 noopiter` in benches/dda_bench.inc.
+With the project's options ngspice fails gmin and source stepping on the DDA and falls back to a transient op, which voids every run.
+The direct iteration did not converge on the DDA in any of our runs, and gmin stepping fails even at the kit's own options.
+The first matrix of the direct iteration can also be singular at the nulling resistor's rppd string, which voids the run, so the DDA decks go straight to source stepping (gminsteps=0 noopiter).
+Note that abstol 1e-15 leaves an ammeter's reading uncertain by about 1 fA, so the benches read the sense device's gate current from the model (ige) and never from a meter.
+
+The survey runs the DDA's op at VIN 0.6 V and VDD 1.2 V with the benches' own stand-ins at tt at 27 C, ff_cold at -40 C, ss_hot at 85 C.
+Each corner is run without any .option line (the kit's defaults), with the DDA decks' line and with the project's options.
+SH - H, the sense device's ige and the drain current of every device group of the DDA (dummies left out) are compared with the kit's run.
+A run that post.py voids is still compared, so the table shows what a voided run would have printed.
+
+| corner | options | how the op was reached | post.py | SH - H, uV | change from kit, uV | sense ige, fA | worst branch current change from kit |
+|---|---|---|---|---|---|---|---|
+| tt | none (kit) | singular matrix, gmin stepping failed, source stepping | void | 74.6700 | +0.0000 | 10.3161 | reference |
+| tt | gmin=1e-15 abstol=1e-15 gminsteps=0 noopiter | source stepping | clean | 74.6695 | -0.0005 | 10.3161 | 0.00049 % (LOAD_A) |
+| tt | gmin=1e-18 abstol=1e-20 | singular matrix, gmin stepping failed, source stepping failed, transient op | void | 74.6945 | +0.0245 | 10.3160 | 0.0026 % (STAGE2) |
+| ff_cold | none (kit) | gmin stepping failed, source stepping | void | 49.0354 | +0.0000 | 22.2362 | reference |
+| ff_cold | gmin=1e-15 abstol=1e-15 gminsteps=0 noopiter | source stepping | clean | 49.0354 | +0.0000 | 22.2362 | 0.0005 % (LOAD_A) |
+| ff_cold | gmin=1e-18 abstol=1e-20 | gmin stepping failed, source stepping failed, transient op, no op | void | | | | |
+| ss_hot | none (kit) | gmin stepping failed, source stepping | void | 106.1220 | +0.0000 | 4.1518 | reference |
+| ss_hot | gmin=1e-15 abstol=1e-15 gminsteps=0 noopiter | source stepping | clean | 106.1230 | +0.0010 | 4.1518 | 0 % (SINK_A) |
+| ss_hot | gmin=1e-18 abstol=1e-20 | gmin stepping failed, source stepping failed, transient op | void | 105.7490 | -0.3730 | 4.1488 | 0.11 % (AUX_B) |
+
+Run of commit 2f962bb with uncommitted changes under benches/, cells/ or siklet/ on 2026-12-24 12:35 UTC: 9 op runs of `python3 benches/settings/dda_options.py`, whose decks and logs are in build/settings/dda/.
