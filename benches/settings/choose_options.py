@@ -19,6 +19,7 @@ DECK = ROOT / "benches" / "settings" / "hold_core_survey.sp"
 RUNS = ROOT / "build" / "settings"
 OPTIONS_FILE = ROOT / "signoff" / "sim_options.toml"
 REPORT = ROOT / "doc" / "sim_options.md"
+KEPT = "## DDA benches\n"
 SCRIPT = "benches/settings/choose_options.py"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -234,7 +235,11 @@ A node that the circuit sets itself (a loop's output, or H during a hold) settle
 The deck holds lv devices only, and the cap_cmim model has no leakage, so its two currents are exactly 0.
 A bench whose post is benches/post.py turns a circuit that these options do not suit into a voided run rather than a wrong figure.
 """
-    REPORT.write_text(re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n")
+    # benches/settings/dda_options.py owns the report's last section
+    kept = ""
+    if REPORT.is_file() and KEPT in REPORT.read_text():
+        kept = "\n" + KEPT + REPORT.read_text().split(KEPT, 1)[1]
+    REPORT.write_text(re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n" + kept)
 
 
 def floored_figures(reference):

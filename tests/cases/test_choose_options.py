@@ -134,3 +134,16 @@ def test_uncommitted_bench_changes_are_noted(tmp_path, monkeypatch, status, note
         assert "commit 4af2113" in text, path.name
         assert (note in text) == noted, path.name
     assert 'options = "gmin=1e-18 abstol=1e-20"' in choose_options.OPTIONS_FILE.read_text()
+
+
+def test_the_dda_section_is_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(choose_options, "git", lambda *words: "")
+    monkeypatch.setattr(choose_options, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(choose_options, "OPTIONS_FILE", tmp_path / "sim_options.toml")
+    monkeypatch.setattr(choose_options, "REPORT", tmp_path / "sim_options.md")
+    choose_options.REPORT.write_text("# old\n\n## DDA benches\nkept text\n")
+    good = choose_options.Outcome(worst=0.002, where="tt 0.6 V m1_g")
+    outcomes = {(gmin, abstol): good for gmin in choose_options.GMINS for abstol in choose_options.ABSTOLS}
+    choose_options.write_outputs((1e-18, 1e-20), outcomes, "none", 120.0, 945)
+    text = choose_options.REPORT.read_text()
+    assert text.endswith("\n## DDA benches\nkept text\n") and "# old" not in text
