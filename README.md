@@ -127,6 +127,7 @@ Limits are by count (steps, samples), never by seconds. The times below are meas
 | run | time | conditions |
 |---|---|---|
 | .ci/run | 299 s on 8 cores | commit 4572f97, a fresh clone with an empty HOME and an empty build/: 1075 tests (and 23 listed misses) in 276 s, then signoff run (lock, drc, lvs, pex of nine cells, the spec rows, four faults); study runs shared the cores |
+| .ci/run | 674 s and 745 s on 8 cores | commits 14a5399 and 6d48500, fresh clones with empty HOMEs, run at the same time: 1295 and 1296 tests (and 26 listed misses) in 646 and 700 s; the DDA's start-up, bench and loop cross-check tests run signoff sim in copies and take most of the increase |
 | .ci/run on 2 cores | 388 s | commit 813059d, the same, under `taskset -c 0,1`: 1075 tests in 342 s; study runs shared the two cores |
 | leakage-budget study | 46 s on 6 processes | `python3 doc/studies/leakage_budget.py --jobs 6`, commit 060610e: 71 ngspice runs (sweeps, cost and terminal ops, headroom), not part of CI |
 | one droop run, extracted hold core | 1.6 to 1.8 s | `signoff sim signoff/shielded_sh.toml droop --corner tt --at vin=0.6`, 1e4 steps in the hold, commit 8faca1d, three runs; ngspice itself takes about 0.5 s of it, signoff's extraction the most of the rest |
