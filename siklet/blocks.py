@@ -63,7 +63,7 @@ def compose(recipe):
                 pin(top, p.net, p.metal, x1 + dx, y1, x2 + dx, y2)
             pinned.add(p.net)
     else:
-        # one Metal3 track per net below and above the row, each the net's pin
+        # one Metal3 track per net below and above the row, a pin for each port
         _check_stubs(recipe, built)
         drawn = {}       # net: {metal: Region} of the channels' own shapes
         track_y = {}     # (net, edge): y of its track

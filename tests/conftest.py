@@ -25,6 +25,26 @@ def _cell_name(yaml_path):
     return yaml_path.stem
 
 
+# BENCH COPIES
+def populate(folder, source, build):
+    """signoff/ and benches/ of source, and the gds and spice views of build, in folder."""
+    for part in ("signoff", "benches"):
+        shutil.copytree(source / part, folder / part)
+    for kind in ("gds", "spice"):
+        shutil.copytree(build / kind, folder / "build" / kind)
+    return folder
+
+
+def replace_once(folder, path, old, new):
+    """Edit one file of a copy, failing unless `old` occurs exactly once."""
+    target = folder / path
+    text = target.read_text()
+    if text.count(old) != 1:
+        pytest.fail(f"{path} holds {text.count(old)} copies of {old!r}, not one")
+    target.write_text(text.replace(old, new))
+    return folder
+
+
 # LISTED MISSES OF THE DDA'S LAYOUT
 DDA_LAYOUT = {
     "centroid": "listed miss: the DDA's inner nets carry no label, so the centroid check can't tell "

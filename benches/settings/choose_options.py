@@ -64,7 +64,7 @@ def deck_for(template, corner, vin, pair):
     return text
 
 
-def run_deck(folder, text, spiceinit):
+def run_deck(folder, text, spiceinit, timeout=None):
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
@@ -73,7 +73,7 @@ def run_deck(folder, text, spiceinit):
     # Line buffering keeps ngspice's stderr notes from splitting a printed figure.
     with open(folder / "run.log", "wb") as log:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     return done.returncode, (folder / "run.log").read_text(errors="replace")
 
 

@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "settings"))
+import choose_options  # noqa: E402
 
 BENCH_INC = ROOT / "benches" / "dda_bench.inc"
 INCLUDES = [ROOT / "benches" / "trim.inc", ROOT / "benches" / "dda.inc"]
@@ -108,14 +110,7 @@ def route(text):
 
 def run(folder, text, spiceinit):
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    with open(folder / "run.log", "wb") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=600)
-    return done.returncode, (folder / "run.log").read_text(errors="replace")
+    return choose_options.run_deck(folder, text, spiceinit, timeout=600)
 
 
 def figures(text, names):

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, populate, replace_once
 
 CONFIG = "signoff/shielded_sh.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -18,14 +18,6 @@ END_ECHO = 'echo "end of bench"\n'
 
 # PROJECT COPIES
 
-def populate(folder, source, build):
-    for part in ("signoff", "benches"):
-        shutil.copytree(source / part, folder / part)
-    for kind in ("gds", "spice"):
-        shutil.copytree(build / kind, folder / "build" / kind)
-    return folder
-
-
 @pytest.fixture(scope="module")
 def project(built, tmp_path_factory):
     return populate(tmp_path_factory.mktemp("bench_project"), ROOT, built)
@@ -35,12 +27,7 @@ def project(built, tmp_path_factory):
 def variant(project, tmp_path_factory):
     def make(path, old, new):
         folder = populate(tmp_path_factory.mktemp("bench_variant"), project, project / "build")
-        target = folder / path
-        text = target.read_text()
-        if text.count(old) != 1:
-            pytest.fail(f"{path} holds {text.count(old)} copies of {old!r}, not one")
-        target.write_text(text.replace(old, new))
-        return folder
+        return replace_once(folder, path, old, new)
 
     return make
 

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, populate, replace_once
 
 CONFIG = "signoff/shielded_sh.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -21,17 +21,8 @@ spec.loader.exec_module(post)
 def variant(built, tmp_path_factory):
     """A copy of signoff/, benches/ and the build with one edit of one bench file."""
     def make(path, old, new):
-        folder = tmp_path_factory.mktemp("dda_bench")
-        for part in ("signoff", "benches"):
-            shutil.copytree(ROOT / part, folder / part)
-        for kind in ("gds", "spice"):
-            shutil.copytree(built / kind, folder / "build" / kind)
-        target = folder / path
-        text = target.read_text()
-        if text.count(old) != 1:
-            pytest.fail(f"{path} holds {text.count(old)} copies of {old!r}, not one")
-        target.write_text(text.replace(old, new))
-        return folder
+        folder = populate(tmp_path_factory.mktemp("dda_bench"), ROOT, built)
+        return replace_once(folder, path, old, new)
 
     return make
 
