@@ -143,8 +143,8 @@ open until its bench exists.
    * - DR17 the sense device's gate current moves with VIN
      - ff, 85 C, a plain mirror tail: the 4/1 um sense current goes 0.492 to 0.542 uA over VIN and its gate current 327.0 to 364.9 fA, so the code found at VIN 0.6 V leaves 21.2 fA at VIN 0.35 V
      - high
-     - part: the budget's cost table reads the sense gate current's cost at each corner's zero point, 0.189 fA per mV of Vds and 0.249 fA per 1 % of current at ff for the new 1/0.5 um device at 50 nA (0.97 and 3.7 for the old one). The 1 fA allocation asks Vds within 2.65 mV and current within 2.0 % over VIN, which is now in cell:dda. Open until the DDA's track bench reads it.
-     - doc/studies/leakage_budget.py at commit 060610e (costs.csv, sense_costs.csv); pending row cell:dda
+     - part: the budget's cost table reads the sense gate current's cost at each corner's zero point, 0.189 fA per mV of Vds and 0.249 fA per 1 % of current at ff for the new 1/0.5 um device at 50 nA (0.97 and 3.7 for the old one). The 1 fA allocation asks Vds within 2.65 mV and current within 2.0 % over VIN, which is now in cell:dda. The DDA's track bench reads it from the model: the gate current moves 0.05 to 0.46 fA over VIN where the bench converges (doc/dda.md), but the Vds and current proxies miss at ss_hot 1.08 V and sf 27 C, and fs 27 C and ff_cold -40 C are void.
+     - doc/studies/leakage_budget.py at commit 060610e (costs.csv, sense_costs.csv); track bench (doc/dda/track.csv); pending row cell:dda
    * - DR18 the G2 level costs ten times the budget note's figure
      - switches alone at the ff zero: dp 0.275 and 0.285 V give -31.6 and +47.9 fA, 7.95 fA per mV, where the leakage budget note said about 8 fA per 10 mV
      - high
@@ -153,13 +153,13 @@ open until its bench exists.
    * - DR19 tail headroom is smallest cold
      - the sense source at VIN 0.35 V sits 0.145 V above VSS at ss, 85 C but 0.041 V at ss, -40 C, where the tail sink leaves saturation
      - high
-     - part: the headroom is read at every locked corner at its own temperature and supply. The new sense device keeps 0.119 V at least (sf, 27 C), and 0.026 V at the ss, -40 C, 1.08 V crossing, where no cascoded tail stays saturated. The crossing is listed for the DDA.
-     - doc/studies/leakage_budget.py at commit 060610e (headroom.csv); pending rows cell:dda and study:crossings
+     - part: the headroom is read at every locked corner at its own temperature and supply. The new sense device keeps 0.119 V at least (sf, 27 C), and 0.026 V at the ss, -40 C, 1.08 V crossing, where no cascoded tail stays saturated. The crossing is listed for the DDA. The range bench reads 0.123 V least (sf, 27 C) on the DDA's schematic, but the tail cascode is below its saturation voltage at VIN 0.35 V at most corners.
+     - doc/studies/leakage_budget.py at commit 060610e (headroom.csv); range bench (doc/dda/range.csv); pending rows cell:dda and study:crossings
    * - DR20 the start-up target can't be met at the trim ends
      - at a range-end code the DDA sets SH - H near the range end by design, so "SH within 1 mV of H" fails every good part
      - medium
-     - the target is SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. Open until the DDA's start-up bench exists.
-     - pending row cell:dda
+     - the target is SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. The start-up bench measures it: 12.0 us worst at tt and 6.98 us at ss_hot; the other corners were not run.
+     - startup bench (doc/dda/startup.csv); test_dda_startup.py; pending row cell:dda
    * - DR21 the plan's allocations already fill the limit
      - at ff, 85 C the half step, 25 uV of tracking, two levels at 5 mV and the sense drift add to 17.9 fA against 18.0 fA at bcs
      - high
