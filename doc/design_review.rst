@@ -158,7 +158,7 @@ open until its bench exists.
    * - DR20 the start-up target can't be met at the trim ends
      - at a range-end code the DDA sets SH - H near the range end by design, so "SH within 1 mV of H" fails every good part
      - medium
-     - the target is SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. The start-up bench measures it: 12.0 us worst at tt and 6.98 us at ss_hot; the other corners were not run.
+     - the target is SH within 1 mV of its settled value at the same code, within 20 us of a supply ramp from 0 V with SH at 0 V. The start-up bench measures it on the schematic: 12.0 us worst at tt and 6.98 us at ss_hot; the other corners were not run.
      - startup bench (doc/dda/startup.csv); test_dda_startup.py; pending row cell:dda
    * - DR21 the plan's allocations already fill the limit
      - at ff, 85 C the half step, 25 uV of tracking, two levels at 5 mV and the sense drift add to 17.9 fA against 18.0 fA at bcs
@@ -431,7 +431,7 @@ What the joint rerun of the hold budget with the DDA's first sizing pass showed 
 DDA, first steps
 ----------------
 
-What the DDA's topology study and first sizing showed. The cell is not on main yet.
+What the DDA's topology study and first sizing showed.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ What the DDA's topology study and first sizing showed. The cell is not on main y
    * - 1 a fixed cascode gate lets the sense Vds follow VIN
      - two stages with the input cascodes' gates a fixed shift above the common source: the sense device's Vds moves 12 mV over VIN and its gate current 2.7 fA at ff, 85 C, against the 1 fA allocation
      - high
-     - the input cascodes' gates are servoed, which holds the Vds within 0.14 mV and the gate current within 0.36 fA at ff (ideal servo). The cell's own servo is not on main.
+     - the input cascodes' gates are servoed, which holds the Vds within 0.14 mV and the gate current within 0.36 fA at ff (ideal servo). The cell has a servo of its own (doc/dda.md, section Cell).
      - doc/studies/dda_topology.py at commit 352a766 (summary.csv)
    * - 2 sense-current drift at ss
      - no cascoded tail of the sweep keeps the sense current within 2.0 % over VIN at ss, 85 C (2.8 % at best), because the tail cascode has 46 mV at VIN 0.35 V
@@ -510,8 +510,13 @@ What the DDA's recipe, its first build and the checks on it showed.
    * - 8 the DDA starts only through its servo feeds
      - there is no start-up path apart from the 25 nA feed of the input servo, which pulls the cascodes' gate up while the servo is off; without it the DDA has no working operating point
      - medium
-     - the feed is the start-up path, and the start-up bench meets 20 us at tt (12.0 us) and ss_hot. A planted fault removes it.
+     - the feed is the start-up path, and the start-up bench meets 20 us on the schematic at tt (12.0 us) and ss_hot. A planted fault removes it.
      - test_dda_startup.py (clean copy within 20 us, patched copy void); tests/faults/dda_no_startup.patch
+   * - 9 the extracted DDA oscillates in the hold loop
+     - SH never settles after start-up or a step, so the droop and ratio rows fail
+     - high
+     - open: a compact layout (row dda_pm)
+     - startup and settle benches, extracted, commit 83e6cbe
 
 Pair and mirror tilers
 ----------------------

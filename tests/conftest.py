@@ -48,7 +48,7 @@ def replace_once(folder, path, old, new):
 # LISTED MISSES OF THE DDA'S LAYOUT
 DDA_LAYOUT = {
     "centroid": "listed miss: the DDA's inner nets carry no label, so the centroid check can't tell "
-                "groups on inner nets apart (layout of dda not built yet)",
+                "groups on inner nets apart",
 }
 
 

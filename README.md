@@ -18,7 +18,7 @@ biopotential front ends, and a transmission-gate S/H from the same tiles is its 
 | mirror_p | lv pmos mirror 1:1:2, 2/2 um units, CABCCBAC, A diode-connected, one ring of dummies | G D1 D2 VDD VSS |
 | bias_r | the beta multiplier's bias resistor, one string of six 1 x 35.3 um rppd units (55.17 kohm), one ring of dummies, ptap guard ring as the body; the recipe is written by `python3 -m siklet.sizing.bias` | RP RN VSS |
 | rpair | two matched rppd strings of two 1/10 um units each, ABBA, one ring of dummies, ptap guard ring | RA1 RA2 RB1 RB2 VSS |
-| dda | folded-cascode DDA with two stages (doc/dda.md): sense device on H and partner on SH in one isolated p-well, auxiliary pair on VB and VN, Miller compensation by rppd and cap_cmim; netlist only, its layout is not wired yet; the recipe and benches/dda.inc are written by `python3 -m siklet.sizing.dda --write` | H SH VB VN IBN IBP VDD VSS |
+| dda | folded-cascode DDA with two stages (doc/dda.md): sense device on H and partner on SH in one isolated p-well, auxiliary pair on VB and VN, Miller compensation by rppd and cap_cmim; the layout is wired and passes drc, lvs and pex, but its extracted netlist oscillates in unity feedback (row dda_pm); the recipe and benches/dda.inc are written by `python3 -m siklet.sizing.dda --write` | H SH VB VN IBN IBP VDD VSS |
 
 An rppd array joins each group's units head to head into one string in a single row. Its `value` is
 group A's string resistance, from which the unit length is solved with the kit's sheet and head
@@ -32,15 +32,17 @@ A cell of several arrays joins them on one Metal3 track per net below and above 
 under `pins` are the subcircuit's ports and get a pin and a label on their track. Nets listed under
 `inner` are joined the same way but are neither ports nor labelled.
 
-The rest of the block (S1, S2, bias, clock generator) and the DDA's layout are not built yet. Every part not built and
-every unmet figure is a row of signoff/pending.
+The rest of the block (S1, S2, the gates cell, bias, clock generator) is not built yet. Every part not
+built and every unmet figure is a row of signoff/pending.
 
 ## Benches
 
 The benches in benches/ are plain ngspice decks that `signoff run` simulates on the extracted cells
-at every locked corner, at 85 C, 1.2 V and VIN 0.35, 0.6 and 0.85 V. Until the DDA and the clock
-generator exist, each drives the hold core with stand-ins that live in the deck: an ideal follower
-with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and gate levels.
+at every locked corner, at 85 C, 1.2 V and VIN 0.35, 0.6 and 0.85 V. Until the whole block exists,
+the hold benches (droop, floor, ratio) drive the hold core with stand-ins that live in the deck: an
+ideal follower with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and gate
+levels. They never put the extracted DDA in the hold loop, where the loop oscillates and the droop
+and ratio rows fail.
 
 | bench | what it prints | row |
 |---|---|---|
@@ -57,7 +59,8 @@ with an offset for the DDA, one ideal driver for S1 and S2, and ideal clocks and
 - The calibration finds the zero-current offset at VIN 0.6 V by a dc sweep with H held, puts the
   stand-in half a trim step (0.02 mV) off it, and holds that code at every VIN. The trim range
   (+/-34 mV), its step (0.04 mV), dn, dp and the calibration VIN come from benches/trim.inc, which
-  `python3 -m siklet.sizing.hold` writes from cells/decisions/hold.yaml.
+  `python3 -m siklet.sizing.hold` writes from cells/decisions/hold.yaml. The code is found at the
+  temperature of use. A code found at 27 C and held at 85 C fails the droop row.
 - Ground sits at the held value. The kit's cap_cmim has a 55 mohm series resistor, and at 0.35 to
   0.85 V against ground its rounding gives 1 to 5 mV of false drift per 100 ms on C_H.
 - The DDA's benches (benches/dda_bench.inc) add their own option line, which converges on the DDA

@@ -146,8 +146,9 @@ from IBN and IBP. Inside the cell three levels are made from those references:
 
 The main pair and the input cascodes share one isolated p-well on the common source CS. The nulling
 resistor is twelve rppd units of 25 kohm in series, and the Miller capacitor one 0.2 pF cap_cmim. The
-netlist has no m= on any instance, and each unit is its own line. The layout of the arrays is drawn and
-passes DRC, but it is not wired yet (see the pending list).
+netlist has no m= on any instance, and each unit is its own line. The layout is wired and passes
+signoff drc, lvs and pex, but its extracted netlist oscillates in unity feedback (section "On the
+extracted netlist").
 
 ## Results on the schematic
 
@@ -182,7 +183,8 @@ with the commit it ran on (2f962bb with the benches uncommitted). Least or worst
   current drift at sf follows from it.
 - Settling misses the 4 us target at every corner: the rising edge takes 5.1 to 7.8 us, the falling edge
   3.1 to 4.5 us.
-- Start-up meets 20 us where it ran. The DDA has no start-up path apart from its servos' feeds: the
+- Start-up meets 20 us where it ran on the schematic. On the extracted netlist SH does not settle after
+  start-up or after a step but oscillates. The DDA has no start-up path apart from its servos' feeds: the
   input servo's 25 nA feed pulls the cascodes' gate GC up while the servo is off. With that feed removed
   (tests/faults/dda_no_startup.patch) there is no working operating point and the bench is void.
 
@@ -205,5 +207,5 @@ no conductance in the op.
 
 The layout is drawn in one row of 46392 um^2. At tt the loop bench gives 74.3 dB and a phase margin of
 -41 deg on the extracted netlist, with the unity gain at 0.28 to 0.37 MHz, because the long tracks load
-the first stage's output. At sf the extracted loop bench meets a singular matrix. The layout step must
-shorten those nets.
+the first stage's output. SH does not settle after start-up or after a step but oscillates. At sf the
+extracted loop bench meets a singular matrix. The layout step must shorten those nets.

@@ -15,7 +15,7 @@ The trim cancels whatever is constant, so what counts is every term that moves w
 | trim step | 0.04 mV (1701 codes) | half a step costs 1.67 fA at ff, within the 2 fA allocation |
 | DDA first sizing pass | pmos fold sources 1/4 um at 100 nA, nmos load mirror 1/4 um at 50 nA, Miller capacitor 0.2 pF, tail twice the sense current | the plan's feasibility probe; it sets the offset and the settling time |
 | allocations | half step 2 fA, tracking 3 fA, sense gate current 1 fA, G2 2 fA, G1 1 fA; 9 fA in all | the plan's split; the sizing code refuses a sum above 9 fA |
-| calibration | one code per part, found by op analyses at VIN 0.6 V and the row's own temperature, then held at every VIN | the moving part is what a per-VIN search would hide |
+| calibration | one code per part, found by op analyses at VIN 0.6 V and the row's own temperature, then held at every VIN. The code is found at the temperature of use. A code found at 27 C and held at 85 C fails the droop row | the moving part is what a per-VIN search would hide |
 | halved-input fault | the main-pair partner on SH at half width | it shifts the offset by 26.6 mV, so 6 of 40 samples need a code beyond the range |
 
 The trim range, step, dn, dp and calibration VIN reach the benches through benches/trim.inc, written by `python3 -m siklet.sizing.hold`, which also refuses a range under 4 sigma of the offset it computes.
