@@ -128,8 +128,8 @@ Plan review, third round, DR17 to DR21
 DR17 to DR21 are the third round of the document "Design review of the Siklet plan" (section Third
 round), read before the DDA work. The joint rerun of the hold budget (doc/leakage-budget.md) moved the
 operating point to a 1/0.5 um sense device at 50 nA, 0.15/0.13 um switches and dn = dp = 0.25 V, and
-turned the allocations into targets for the DDA and the gates cell. Neither is built, so each row stays
-open until its bench exists.
+turned the allocations into targets for the DDA and the gates cell. The gates cell is not built
+yet.
 
 .. list-table::
    :header-rows: 1
