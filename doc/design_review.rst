@@ -516,7 +516,7 @@ What the DDA's recipe, its first build and the checks on it showed.
      - SH never settles after start-up or a step, so the droop and ratio rows fail
      - high
      - open: a compact layout (row dda_pm)
-     - startup and settle benches, extracted, commit 83e6cbe
+     - extracted startup and settle runs, in 6083d0a's message
 
 Pair and mirror tilers
 ----------------------
